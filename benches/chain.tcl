@@ -1,0 +1,54 @@
+lappend auto_path [file join [file dirname [info script]] .. lib]
+package require wavrel_bench
+
+namespace eval chain {
+    namespace import ::wavrel::bench::*
+}
+
+# whole circuit from power-up at the best code: 100 kHz carrier against an equal 200 kHz tone
+proc chain::main {} {
+    set code [dict get [best_code] code]
+    set carrier 100e3
+    set amplitude 0.1
+    set ramp 10e-6
+    set start 60e-6
+    set settle 30
+    set window 10
+    set period [expr {1.0 / $carrier}]
+    set stop [expr {$start + ($settle + $window) * $period}]
+    set step [expr {$period / 200.0}]
+    set body [join [list \
+        "vsup vdd 0 pwl(0 0 $ramp {vdd})" \
+        "emid mid 0 vdd 0 0.333333" \
+        [format "vcarrier tone mid sin(0 %g %g %g)" $amplitude $carrier $start] \
+        [format "vtone src tone sin(0 %g %g %g)" $amplitude [expr {2 * $carrier}] $start] \
+        "rsrc src in 1k" \
+        "cadc out 0 5p" \
+        [dut] \
+        [ramp_pins $code] \
+        "eosc_en osc_en 0 vdd 0 0" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=10" \
+        "save v(out) v(xdut.vcm)" \
+        [format "tran %.4g %.6g 0 %.4g uic" $step $stop $step] \
+        "wrdata chain_out.txt v(out) v(xdut.vcm)" \
+        ".endc"] \n]
+    run chain $body
+
+    set data [wavrel::read_wrdata [file join [dir] chain_out.txt]]
+    set times [wavrel::scale $data]
+    set out [wavrel::column $data v(out)]
+    set from [expr {$stop - $window * $period}]
+    set wanted [wavrel::lockin $times $out $carrier $from $window]
+    set unwanted [wavrel::lockin $times $out [expr {2 * $carrier}] $from [expr {2 * $window}]]
+    set vcm [wavrel::column $data v(xdut.vcm)]
+    figure best_code $code
+    figure vcm_at_start_v [lindex $vcm [lsearch -sorted -real -bisect $times $start]]
+    figure carrier_mvpp [expr {2e3 * [dict get $wanted amp]}]
+    figure tone_mvpp [expr {2e3 * [dict get $unwanted amp]}]
+    figure select_db [expr {20.0 * log10([dict get $wanted amp] / [dict get $unwanted amp])}]
+}
+
+chain::main

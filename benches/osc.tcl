@@ -1,0 +1,87 @@
+lappend auto_path [file join [file dirname [info script]] .. lib]
+package require wavrel_bench
+
+namespace eval osc {
+    namespace import ::wavrel::bench::*
+}
+
+# calibration oscillation: osc_en stepped after the operating point, frequency taken from the squarer's edges
+proc osc::run_one {name code carrier} {
+    set vdd [vdd]
+    set enable 20e-6
+    set stop 1.2e-3
+    set source [expr {$carrier ? "dc {vdd/3} sin({vdd/3} 0.2 100k)" : "dc {vdd/3}"}]
+    set lines {}
+    foreach bit {7 6 5 4 3 2 1 0} level [bits $code] {
+        lappend lines "vtrim$bit trim$bit 0 dc [expr {$vdd * $level}]"
+    }
+    set body [join [list \
+        [frame $source] \
+        {*}$lines \
+        "vq1 q1 0 dc $vdd" \
+        "vq0 q0 0 dc 0" \
+        [format "vosc_en osc_en 0 pwl(0 0 %g 0 %g %g)" $enable [expr {$enable + 5e-9}] $vdd] \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=10" \
+        "save v(out) v(osc)" \
+        [format "tran 20n %g 0 50n" $stop] \
+        "wrdata ${name}.txt v(out) v(osc)" \
+        ".endc"] \n]
+    run $name $body
+
+    set data [wavrel::read_wrdata [file join [dir] $name.txt]]
+    set times [wavrel::scale $data]
+    set edges {}
+    foreach crossing [wavrel::crossings $times [wavrel::column $data v(osc)] [expr {$vdd / 2.0}]] {
+        if {[dict get $crossing direction] eq "rise" && [dict get $crossing x] > $enable} {
+            lappend edges [dict get $crossing x]
+        }
+    }
+    if {[llength $edges] < 20} {
+        error "wavrel: $name gave [llength $edges] rising edges on osc"
+    }
+    set last [lrange $edges end-16 end]
+    set freq [expr {16.0 / ([lindex $last end] - [lindex $last 0])}]
+
+    # oscillation built up: from this edge on, every period is within 2% of the final one
+    set regular [expr {[llength $edges] - 1}]
+    while {$regular > 0} {
+        set period [expr {[lindex $edges $regular] - [lindex $edges $regular-1]}]
+        if {abs($period * $freq - 1.0) > 0.02} {
+            break
+        }
+        incr regular -1
+    }
+    set out [wavrel::column $data v(out)]
+    set tail [lrange $out [lsearch -sorted -real -bisect $times [lindex $last 0]] end]
+    set swing [expr {[tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail]}]
+    return [list freq $freq first [expr {[lindex $edges 0] - $enable}] built [expr {[lindex $edges $regular] - $enable}] \
+        early $regular swing $swing]
+}
+
+proc osc::main {} {
+    set best [best_code]
+    set code [dict get $best code]
+    lassign [fine fine [list [list $code 2 [dict get $best freq]]]] response
+    set f0 [dict get $response peak_freq]
+    figure best_code $code
+    figure f0_khz [expr {$f0 / 1e3}]
+    foreach {name carrier} {quiet 0 carrier 1} {
+        set result [run_one $name $code $carrier]
+        figure osc_${name}_khz [expr {[dict get $result freq] / 1e3}]
+        figure ratio_${name} [expr {[dict get $result freq] / $f0}]
+        figure first_edge_${name}_us [expr {[dict get $result first] * 1e6}]
+        figure built_${name}_us [expr {[dict get $result built] * 1e6}]
+        figure early_edges_${name} [dict get $result early]
+        figure swing_${name}_vpp [dict get $result swing]
+    }
+    set result [run_one code128 128 0]
+    figure osc_code128_khz [expr {[dict get $result freq] / 1e3}]
+    figure first_edge_code128_us [expr {[dict get $result first] * 1e6}]
+    figure built_code128_us [expr {[dict get $result built] * 1e6}]
+    figure early_edges_code128 [dict get $result early]
+}
+
+osc::main

@@ -1,0 +1,74 @@
+lappend auto_path [file join [file dirname [info script]] .. lib]
+package require wavrel_bench
+
+namespace eval vcm_loop {
+    namespace import ::wavrel::bench::*
+}
+
+# buffer loop broken at the gate that senses vcm, with the whole circuit as its load
+proc vcm_loop::main {} {
+    set root $::wavrel::bench::root
+    set code $::wavrel::bench::nominal_code
+    set buffer [derive [slurp [setting NETLIST]] wavrel_vcm wavrel_vcm_probe xinminus vcm vcm_sense]
+    set top [derive [slurp $root/spice/wavrel.spice] wavrel wavrel_vprobe xvcm "" vcm_sense wavrel_vcm wavrel_vcm_probe]
+    set probe "vprobe vcm_sense vcm dc 0 ac {vac}\niprobe 0 vcm dc 0 ac {iac}\n.ends wavrel_vprobe"
+    set top [string map [list ".ends wavrel_vprobe" $probe] $top]
+    set body [join [list \
+        $buffer \
+        $top \
+        ".param vac=1 iac=0" \
+        "vsup vdd 0 dc {vdd}" \
+        "vsrc src 0 dc {vdd/3}" \
+        "rsrc src in 1k" \
+        "cadc out 0 5p" \
+        "xdut vdd 0 in out trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc vcm_sense wavrel_vprobe" \
+        [pins $code] \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=10" \
+        "ac dec 40 1k 300meg" \
+        "let tv = -v(xdut.vcm)/v(vcm_sense)" \
+        "wrdata voltage.txt tv" \
+        "alterparam vac=0" \
+        "alterparam iac=1" \
+        "reset" \
+        "ac dec 40 1k 300meg" \
+        "let load = -i(v.xdut.vprobe)" \
+        "let ti = (1 - load)/load" \
+        "wrdata current.txt ti" \
+        "ac lin 3 99k 101k" \
+        "let zout = v(xdut.vcm)" \
+        "wrdata zout.txt zout" \
+        ".endc"] \n]
+    run vcm_loop $body
+
+    set voltage [wavrel::read_wrdata [file join [dir] voltage.txt]]
+    set current [wavrel::read_wrdata [file join [dir] current.txt]]
+    set freqs [wavrel::scale $voltage]
+    if {$freqs ne [wavrel::scale $current]} {
+        error "wavrel: the two injections ran on different frequencies"
+    }
+    lassign [wavrel::double_injection \
+        [wavrel::column $voltage tv re] [wavrel::column $voltage tv im] \
+        [wavrel::column $current ti re] [wavrel::column $current ti im]] re im
+    set result [wavrel::loop_margin $freqs $re $im]
+    set count 0
+    foreach crossing [dict get $result crossings] {
+        incr count
+        figure crossing${count}_khz [expr {[dict get $crossing freq] / 1e3}]
+        figure crossing${count}_margin_deg [dict get $crossing margin_deg]
+    }
+    figure ugf_mhz [expr {[dict get $result ugf] / 1e6}]
+    figure pm_deg [dict get $result pm_deg]
+
+    # closed-loop impedance seen by the section's returns
+    set impedance [wavrel::read_wrdata [file join [dir] zout.txt]]
+    if {abs([lindex [wavrel::scale $impedance] 1] - 100e3) > 1e-3} {
+        error "wavrel: the impedance sweep missed 100 kHz"
+    }
+    set zout [lindex [wavrel::column $impedance zout mag] 1]
+    figure zout_100k_ohm $zout
+}
+
+vcm_loop::main

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the plan. Each finding below was shown with a concrete failing case,
+worked by hand or with behavioural models, and was fixed in the plan before the circuits
+were written. A second reading of the plan found R9 to R11. No limit of the specification
+was eased for any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R0
+     - A 6-bit array over plus and minus 35% cannot meet 1.5%. The untrimmed centre frequency
+       spans 0.61 to 1.71 of its typical value (rhigh sheet resistance and temperature
+       coefficient, cap_cmim tolerance), which needs 2.9 to 1 in capacitance, and 6 bits over
+       that range give a 3% step.
+     - high
+     - 8-bit binary array with matched halves on C1 and C2.
+     - ``trim`` prints the best code and the largest step; row f0_error at every corner.
+   * - R1
+     - With an 18 pF fixed part the best code at ss_cold was 0, so calibration would end on
+       the array's edge and assert fail.
+     - high
+     - C0 = 16.5 pF and Cu = 143 fF, best codes near 11, 89 and 236.
+     - ``trim`` prints the best code at every corner; it must lie between 8 and 247.
+   * - R2
+     - Switch junctions on A and inn made Q follow the code (Q from 11.1 to 12.2 at ss_cold).
+     - high
+     - Top plates switched, bottom plates on out (C1) and A (C2), code-dependent capacitance
+       under 0.5 fF a unit, connecting switches sized for 3 ns.
+     - ``trim`` prints Q at codes 0, 128 and 255 and at the best code; rows q and q_mc.
+   * - R3
+     - An oscillation limited by OTA clipping moves the ratio of oscillation to centre
+       frequency by 4% between corners; a NAND2 squarer misses small swings.
+     - high
+     - A K switch whose channel saturates near 50 mV limits the amplitude before the OTA
+       clips; a comparator with hysteresis against vcm as the squarer.
+     - ``osc`` prints the ratio from a transistor oscillation; the model bench (not built yet).
+   * - R4
+     - A 400 mVpp carrier at the input locks the oscillation once it is within 1% of the
+       carrier, and the chosen code ends 1 to 2.5% low.
+     - high
+     - Series and shunt NMOS in R1a isolate the input while osc_en is high.
+     - ``osc`` with and without the carrier; the logic and model benches (not built yet).
+   * - R5
+     - The model never starts to oscillate, since ngspice adds no noise, and the logic has no
+       time-out.
+     - medium
+     - A kick on the osc_en edge in the model; fail after 1 ms without edges.
+     - The logic bench (not built yet).
+   * - R6
+     - The loop gain dips below unity near f0 at ff_hot code 0, giving three unity crossings;
+       the first shows 44 degrees though the loop is stable.
+     - medium
+     - Margin read at the highest-frequency unity crossing; every crossing and the least loop
+       gain near f0 printed.
+     - ``loop`` at codes 0 and 255.
+   * - R7
+     - R1b and Ra share the buffer's output, so its impedance acts only through the
+       difference of the two returns; the 4%-per-1% budget was too strict.
+     - low
+     - 100 ohm at 100 kHz.
+     - ``vcm_loop`` prints the output impedance at 100 kHz; row q.
+   * - R8
+     - The noise budget left out R1a, Rb and the buffer.
+     - low
+     - Budget of 145 uV at tt and 148 uV at ss_cold.
+     - ``noise`` lists its main contributors.
+   * - R9
+     - Capacitance from out to inn damps the section directly, d(1/Q) = 4 Cx/C, ten times
+       more than the same capacitance from inn to ground. At ss_cold (C near 20 pF) 0.1 pF
+       from out to inn takes Q from 10 to 8.3. Interleaved C1 and C2 units put out and inn
+       plates side by side.
+     - high
+     - Out-to-inn capacitance has its own budget of 10 fF, the trim array included. C1 and
+       C2 are drawn as separate groups with metal on A or signal ground between them.
+     - The schematic carries a 2 fF estimate (``wavrel_section``); the drawn capacitors (not
+       built yet).
+   * - R10
+     - No row ran the transistor squarer, and the bias had no output for it, so a squarer
+       that never toggles at ss_cold would pass every row.
+     - high
+     - ``wavrel_bias`` has an ``ibias_sq`` output; ``osc`` runs the whole circuit through
+       the squarer and counts its edges.
+     - ``osc`` at each corner; the model bench must fail on missing or extra edges (not
+       built yet).
+   * - R11
+     - With R1a open the section's r rises to 0.064, so K' = 0.135 gives Q = -38 and the
+       oscillation grows two to four times slower than the 0.6 ms wait assumes; at ss_cold
+       code 128 a quiet input stays under the squarer's threshold.
+     - medium
+     - K' = 0.141 with R1a open (Q near -20); the wait and time-out of the logic are sized
+       for the slowest trial code.
+     - ``osc`` at ss_cold, code 128, without a carrier; the logic bench (not built yet).

@@ -1,0 +1,249 @@
+package require Tcl 8.6
+package require wavrel_measure
+package provide wavrel_bench 1.0
+
+namespace eval wavrel::bench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable target 100e3
+    variable nominal_code 89
+    variable runs 0
+    namespace export setting vdd dir figure deck run bits pins ramp_pins alter_pins dut frame sweeps centre fine best_code slurp derive
+}
+
+proc wavrel::bench::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "wavrel: SIGNOFF_$name is not set; run the bench through signoff"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc wavrel::bench::vdd {} {
+    return [setting VDD]
+}
+
+proc wavrel::bench::dir {} {
+    return [setting DIR]
+}
+
+proc wavrel::bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# a deck around the whole circuit: models, the leaf cells, then the parents
+proc wavrel::bench::deck {name body} {
+    variable root
+    set path [file join [dir] $name.sp]
+    set text [join [list \
+        "* wavrel $name" \
+        ".include [setting HEADER]" \
+        ".include [setting NETLIST]" \
+        ".include $root/spice/wavrel_section.spice" \
+        ".include $root/spice/wavrel.spice" \
+        $body \
+        ".end"] \n]
+    set file [open $path w]
+    puts $file $text
+    close $file
+    return $path
+}
+
+# ngspice in batch; any error, abort or failed step voids the run
+proc wavrel::bench::ngspice {path} {
+    variable runs
+    incr runs
+    set log [file rootname $path].log
+    set status [catch {exec ngspice -b [file tail $path] < /dev/null > $log 2>@1} message]
+    set file [open $log]
+    set text [read $file]
+    close $file
+    if {$status} {
+        error "wavrel: ngspice failed on [file tail $path]: $message; see $log"
+    }
+    foreach pattern {
+        {(?m)^\s*(Error|ERROR|Fatal)\b[^\n]*}
+        {(?m)^[^\n]*simulation\(s\) aborted[^\n]*}
+        {(?m)^[^\n]*Timestep too small[^\n]*}
+        {(?m)^[^\n]*no such vector[^\n]*}
+        {(?m)^[^\n]*Unable to open[^\n]*}
+        {(?m)^[^\n]*Transient op finished[^\n]*}
+    } {
+        if {[regexp $pattern $text line]} {
+            error "wavrel: ngspice on [file tail $path]: [string trim $line]; see $log"
+        }
+    }
+    return $text
+}
+
+proc wavrel::bench::run {name body} {
+    set path [deck $name $body]
+    set here [pwd]
+    cd [file dirname $path]
+    try {
+        return [ngspice $path]
+    } finally {
+        cd $here
+    }
+}
+
+proc wavrel::bench::bits {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 255} {
+        error "wavrel: trim code $code is not 0 to 255"
+    }
+    set levels {}
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        lappend levels [expr {($code >> $bit) & 1}]
+    }
+    return $levels
+}
+
+# static control pins, as the logic's outputs hold them
+proc wavrel::bench::pins {code {q 2} {osc_en 0}} {
+    set vdd [vdd]
+    set lines {}
+    foreach bit {7 6 5 4 3 2 1 0} level [bits $code] {
+        lappend lines "vtrim$bit trim$bit 0 dc [expr {$vdd * $level}]"
+    }
+    lappend lines "vq1 q1 0 dc [expr {$vdd * (($q >> 1) & 1)}]"
+    lappend lines "vq0 q0 0 dc [expr {$vdd * ($q & 1)}]"
+    lappend lines "vosc_en osc_en 0 dc [expr {$vdd * $osc_en}]"
+    return [join $lines \n]
+}
+
+# pins that follow the supply node through a ramp
+proc wavrel::bench::ramp_pins {code {q 2}} {
+    set lines {}
+    foreach bit {7 6 5 4 3 2 1 0} level [bits $code] {
+        lappend lines "etrim$bit trim$bit 0 vdd 0 $level"
+    }
+    lappend lines "eq1 q1 0 vdd 0 [expr {($q >> 1) & 1}]"
+    lappend lines "eq0 q0 0 vdd 0 [expr {$q & 1}]"
+    return [join $lines \n]
+}
+
+proc wavrel::bench::alter_pins {code q} {
+    set vdd [vdd]
+    set lines {}
+    foreach bit {7 6 5 4 3 2 1 0} level [bits $code] {
+        lappend lines "alter vtrim$bit dc = [expr {$vdd * $level}]"
+    }
+    lappend lines "alter vq1 dc = [expr {$vdd * (($q >> 1) & 1)}]"
+    lappend lines "alter vq0 dc = [expr {$vdd * ($q & 1)}]"
+    return [join $lines \n]
+}
+
+proc wavrel::bench::dut {} {
+    return "xdut vdd 0 in out trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc wavrel"
+}
+
+# 1 kohm source, 5 pF adc load
+proc wavrel::bench::frame {source {supply "dc {vdd}"}} {
+    return [join [list \
+        "vsup vdd 0 $supply" \
+        "vsrc src 0 $source" \
+        "rsrc src in 1k" \
+        "cadc out 0 5p" \
+        [dut]] \n]
+}
+
+# several ac sweeps in one run: each entry is {code q start stop per_decade}
+proc wavrel::bench::sweeps {name entries} {
+    set control [list ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"]
+    set index 0
+    foreach entry $entries {
+        lassign $entry code q start stop per_decade
+        lappend control [alter_pins $code $q] \
+            "ac dec $per_decade $start $stop" \
+            "let gain = v(out)/v(src)" \
+            "wrdata ${name}_$index.txt gain"
+        incr index
+    }
+    lappend control ".endc"
+    lassign [lindex $entries 0] code q
+    run $name [join [list [frame "dc {vdd/3} ac 1"] [pins $code $q] {*}$control] \n]
+    set results {}
+    for {set index 0} {$index < [llength $entries]} {incr index} {
+        set data [wavrel::read_wrdata [file join [dir] ${name}_$index.txt]]
+        lappend results [list [wavrel::scale $data] [wavrel::column $data gain mag]]
+    }
+    return $results
+}
+
+# centre frequency of one code, over the range that every corner can reach
+proc wavrel::bench::centre {code {q 2}} {
+    variable runs
+    lassign [lindex [sweeps centre_${code}_[incr runs] [list [list $code $q 25e3 400e3 100]]] 0] freqs mags
+    return [dict get [wavrel::peak $freqs $mags] freq]
+}
+
+# q and gain from a fine sweep about a known centre
+proc wavrel::bench::fine {name entries} {
+    set wide {}
+    foreach entry $entries {
+        lassign $entry code q f0
+        lappend wide [list $code $q [expr {0.7 * $f0}] [expr {1.4 * $f0}] 2000]
+    }
+    set results {}
+    foreach response [sweeps $name $wide] {
+        lassign $response freqs mags
+        set result [wavrel::bandwidth $freqs $mags]
+        dict set result gain_db [expr {20.0 * log10([dict get $result peak_mag])}]
+        lappend results $result
+    }
+    return $results
+}
+
+# the shared trim search, on the transistors at this corner
+proc wavrel::bench::best_code {{q 2}} {
+    variable target
+    return [wavrel::best_code [list wavrel::bench::centre_of $q] $target 0 255]
+}
+
+proc wavrel::bench::centre_of {q code} {
+    return [centre $code $q]
+}
+
+proc wavrel::bench::slurp {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# a copy of a subcircuit with one instance's node brought out as a new port, so that a loop can be broken there
+proc wavrel::bench::derive {text cell copy instance node port {child ""} {child_copy ""}} {
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text - ports]} {
+        error "wavrel: no .subckt $cell to derive $copy from"
+    }
+    set start [string first ".subckt $cell " $text]
+    set end [string first ".ends" $text $start]
+    set body [string range $text $start [expr {$end - 1}]]
+    set lines {}
+    set found 0
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} [regsub {\s\$\s.*$} $line {}]]
+        if {[string tolower [lindex $words 0]] eq [string tolower $instance]} {
+            set found 1
+            set model [lindex $words end]
+            set nodes [lrange $words 1 end-1]
+            if {$node ne ""} {
+                set index [lsearch -exact $nodes $node]
+                if {$index < 0} {
+                    error "wavrel: $instance in $cell has no node $node"
+                }
+                lset nodes $index $port
+            } else {
+                lappend nodes $port
+            }
+            if {$child ne ""} {
+                set model $child_copy
+            }
+            set line "$instance [join $nodes] $model"
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        error "wavrel: $cell has no instance $instance"
+    }
+    lset lines 0 ".subckt $copy $ports $port"
+    return "[join $lines \n]\n.ends $copy\n"
+}
