@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/wavrel.toml
-BENCHES := trim thd noise idle chain loop vcm_loop startup
+BENCHES := trim thd noise idle chain loop vcm_loop startup osc
 JOBS ?= $(shell nproc)
 
 .PHONY: all netlist check-netlist characterise test unit signoff pending osc clean

@@ -33,32 +33,18 @@ proc osc::run_one {name code carrier} {
 
     set data [wavrel::read_wrdata [file join [dir] $name.txt]]
     set times [wavrel::scale $data]
-    set edges {}
-    foreach crossing [wavrel::crossings $times [wavrel::column $data v(osc)] [expr {$vdd / 2.0}]] {
-        if {[dict get $crossing direction] eq "rise" && [dict get $crossing x] > $enable} {
-            lappend edges [dict get $crossing x]
-        }
-    }
+    set edges [wavrel::edges $times [wavrel::column $data v(osc)] [expr {$vdd / 2.0}] rise $enable]
     if {[llength $edges] < 20} {
         error "wavrel: $name gave [llength $edges] rising edges on osc"
     }
-    set last [lrange $edges end-16 end]
-    set freq [expr {16.0 / ([lindex $last end] - [lindex $last 0])}]
+    set oscillation [wavrel::oscillation $edges 16 0.02]
+    set freq [dict get $oscillation freq]
 
-    # oscillation built up: from this edge on, every period is within 2% of the final one
-    set regular [expr {[llength $edges] - 1}]
-    while {$regular > 0} {
-        set period [expr {[lindex $edges $regular] - [lindex $edges $regular-1]}]
-        if {abs($period * $freq - 1.0) > 0.02} {
-            break
-        }
-        incr regular -1
-    }
     set out [wavrel::column $data v(out)]
-    set tail [lrange $out [lsearch -sorted -real -bisect $times [lindex $last 0]] end]
+    set tail [lrange $out [lsearch -sorted -real -bisect $times [lindex $edges end-16]] end]
     set swing [expr {[tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail]}]
-    return [list freq $freq first [expr {[lindex $edges 0] - $enable}] built [expr {[lindex $edges $regular] - $enable}] \
-        early $regular swing $swing]
+    return [list freq $freq first [expr {[lindex $edges 0] - $enable}] built [expr {[dict get $oscillation built] - $enable}] \
+        early [dict get $oscillation early] swing $swing]
 }
 
 proc osc::main {} {

@@ -42,7 +42,8 @@ was eased for any fix.
      - high
      - A K switch whose channel saturates near 50 mV limits the amplitude before the OTA
        clips; a comparator with hysteresis against vcm as the squarer.
-     - ``osc`` prints the ratio from a transistor oscillation; the model bench (not built yet).
+     - ``osc`` prints the ratio from a transistor oscillation at each corner; the model bench
+       (not built yet).
    * - R4
      - A 400 mVpp carrier at the input locks the oscillation once it is within 1% of the
        carrier, and the chosen code ends 1 to 2.5% low.
@@ -89,8 +90,8 @@ was eased for any fix.
      - high
      - ``wavrel_bias`` has an ``ibias_sq`` output; ``osc`` runs the whole circuit through
        the squarer and counts its edges.
-     - ``osc`` at each corner; the model bench must fail on missing or extra edges (not
-       built yet).
+     - Row osc_start (``osc``, every corner): regular edges on osc within the 1 ms time-out
+       at code 128; the model bench must fail on missing or extra edges (not built yet).
    * - R11
      - With R1a open the section's r rises to 0.064, so K' = 0.135 gives Q = -38 and the
        oscillation grows two to four times slower than the 0.6 ms wait assumes; at ss_cold
@@ -98,4 +99,5 @@ was eased for any fix.
      - medium
      - K' = 0.141 with R1a open (Q near -20); the wait and time-out of the logic are sized
        for the slowest trial code.
-     - ``osc`` at ss_cold, code 128, without a carrier; the logic bench (not built yet).
+     - Row osc_start at ss_cold, code 128, without a carrier (561 us); the logic bench (not
+       built yet).

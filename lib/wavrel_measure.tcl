@@ -3,8 +3,8 @@ package provide wavrel_measure 1.0
 
 namespace eval wavrel {
     namespace export read_wrdata column scale db phase_deg peak bandwidth \
-        crossings crossings_log loop_margin double_injection lockin thd \
-        integrate rms_noise settle_time worst best_code largest_step
+        crossings crossings_log edges oscillation loop_margin double_injection \
+        lockin thd integrate rms_noise settle_time worst best_code largest_step
 
     variable pi [expr {acos(-1.0)}]
 
@@ -456,6 +456,64 @@ proc wavrel::crossings_log {freqs ys level} {
         lappend result $crossing
     }
     return $result
+}
+
+# edges and oscillation
+
+proc wavrel::edges {times values level direction {t_from ""}} {
+    CheckRecord $times $values
+    set level [Scalar level $level]
+    if {$direction ni {rise fall}} {
+        Fail "unknown direction [list $direction] (rise or fall)"
+    }
+    if {$t_from ne ""} {
+        set t_from [Scalar t_from $t_from]
+        if {$t_from < [lindex $times 0] || $t_from >= [lindex $times end]} {
+            Fail "t_from $t_from is not inside the record ([lindex $times 0] to [lindex $times end] s)"
+        }
+    }
+
+    set result {}
+    foreach crossing [Crossings $times $values $level $times] {
+        set time [dict get $crossing x]
+        if {[dict get $crossing direction] eq $direction && ($t_from eq "" || $time > $t_from)} {
+            lappend result $time
+        }
+    }
+    return $result
+}
+
+proc wavrel::oscillation {edges {periods 16} {tolerance 0.02}} {
+    set count [Numbers edges $edges 0]
+    Increasing edges $edges
+    if {![string is integer -strict $periods] || $periods < 1} {
+        Fail "periods must be a whole number of at least 1, not [list $periods]"
+    }
+    set tolerance [Scalar tolerance $tolerance]
+    if {$tolerance <= 0} {
+        Fail "tolerance must be positive, not $tolerance"
+    }
+    if {$count < $periods + 1} {
+        Fail "$count edges, at least [expr {$periods + 1}] are needed for a frequency over $periods periods"
+    }
+    set freq [expr {double($periods) / ([lindex $edges end] - [lindex $edges end-$periods])}]
+
+    # first edge of the regular run that reaches the end
+    set index [expr {$count - 1}]
+    while {$index > 0} {
+        set period [expr {[lindex $edges $index] - [lindex $edges $index-1]}]
+        if {abs($period * $freq - 1.0) > $tolerance} {
+            break
+        }
+        incr index -1
+    }
+
+    # fail rather than report the last edge as the build-up
+    if {$index == $count - 1} {
+        Fail "oscillation is not regular at the end, the last period ($period s) is more than\
+            [expr {100.0 * $tolerance}]% off the mean of the last $periods ([expr {1.0 / $freq}] s)"
+    }
+    dict create freq $freq built [lindex $edges $index] index $index early $index count $count
 }
 
 # loop gain

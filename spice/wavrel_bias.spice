@@ -1,4 +1,4 @@
-.subckt wavrel_bias vdd vss ibias_ota ibias_vcm ibias_sq
+.subckt wavrel_bias vdd vss ibias_ota ibias_vcm ibias_sq ibias_k
 
 * beta multiplier
 * the ratio sits in the pmos pair, whose low dibl keeps the weak-inversion
@@ -13,6 +13,7 @@ xmnb ng ng vss vss sg13_lv_nmos w=10u l=8u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.
 xmo1 ibias_ota ng vss vss sg13_lv_nmos w=10u l=8u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 1x, 10 uA
 xmo2 ibias_vcm ng vss vss sg13_lv_nmos w=5u l=8u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 0.5x, 5 uA
 xmo3 ibias_sq ng vss vss sg13_lv_nmos w=5u l=8u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 0.5x, 5 uA
+xmo4 ibias_k ng vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.2x, 2 uA for the k switch
 
 * start-up
 * a quarter copy of xmp1 holds st high while the core runs. below about 2.5 uA

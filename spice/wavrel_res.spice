@@ -1,4 +1,4 @@
-.subckt wavrel_res vdd in a inn inp out vcm osc_en q1 q0 vss
+.subckt wavrel_res vdd in a inn inp out vcm osc_en q1 q0 ibias vss
 
 * osc_en inverse
 xmp_en osc_enb osc_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -74,14 +74,21 @@ xmq1 rb_q q1 rb_q0 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u
 xmq0 rb_q0 q0 inp vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * k switch: two channels back to back from a floating replica bias, so that
-* whichever carries the segment current from its own source saturates near 1.5 uA
-* and the segment's resistance rises with amplitude in both half-cycles.
-xmk_en rep_top osc_enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrk_feed rep_top k_gate vss rhigh w=1u l=170u $ about 1.6 uA into the replica at tt
-xmk_rep k_gate k_gate k_mid vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ replica of each channel, source on the shared node
+* whichever carries the segment current from its own source saturates near 1.7 uA
+* and the segment's resistance rises with amplitude in both half-cycles. the
+* replica current is sourced into k_gate and sunk again from k_mid by matched
+* mirrors, so no dc current enters the divider.
+xmk_pass kb osc_en ibias vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes the bias only while osc_en is high
+xmk_release kb osc_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmk_ref kb kb vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two mirror units: 2 uA in, 1 uA out
+xmk_source k_gate kb vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmk_copy k_nd kb vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmk_nd k_nd k_nd vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk_sink k_mid k_nd vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes the replica current back out of k_mid
+xmk_rep k_gate k_gate k_mid vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of each channel, source on the shared node
 xmk_off k_gate osc_enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmk_tie k_mid osc_enb vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the shared node while the switch is off
-xmk_a rb_k k_gate k_mid vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pair about 80k, so k' is 0.141 with r1a open
-xmk_b rb_q k_gate k_mid vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xmk_a
+xmk_a rb_k k_gate k_mid vss sg13_lv_nmos w=6.8u l=1u ng=2 as=2.312p ad=1.292p ps=14.96u pd=7.56u $ 1.7 replica widths: pair about 80k at ss_cold, so q is near -20 there with r1a open
+xmk_b rb_q k_gate k_mid vss sg13_lv_nmos w=6.8u l=1u ng=2 as=2.312p ad=1.292p ps=14.96u pd=7.56u $ matches xmk_a
 
 .ends wavrel_res

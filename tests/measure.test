@@ -172,6 +172,33 @@ proc trimModel {code} {
     expr {130e3 / (1.0 + $code / 256.0)}
 }
 
+# logic record at 1.2 V with a rise at each time in rises, high for the given time,
+# through 1 ns ramps centred on the edges
+proc logicRecord {rises high {stop ""}} {
+    set times {0.0}
+    set values {0.0}
+    foreach rise $rises {
+        foreach t [list [expr {$rise - 0.5e-9}] [expr {$rise + 0.5e-9}] \
+                [expr {$rise + $high - 0.5e-9}] [expr {$rise + $high + 0.5e-9}]] \
+                v {0.0 1.2 1.2 0.0} {
+            lappend times $t
+            lappend values $v
+        }
+    }
+    lappend times [expr {$stop eq "" ? [lindex $times end] + 1e-6 : $stop}]
+    lappend values 0.0
+    list $times $values
+}
+
+# three irregular rising edges, then 20 periods of 10 us
+proc lateRises {} {
+    set rises {3.0e-6 11.0e-6 19.5e-6}
+    for {set k 0} {$k <= 20} {incr k} {
+        lappend rises [expr {(31.0 + 10.0 * $k) * 1e-6}]
+    }
+    return $rises
+}
+
 # read_wrdata
 
 test read-1.1 {complex ac file keeps repeated names} -body {
@@ -310,6 +337,86 @@ test crossings-1.4 {log interpolation} -body {
     set result [wavrel::crossings_log {1e3 1e5} {0.0 -40.0} -20.0]
     list [format %.6g [dict get [lindex $result 0] x]] [dict get [lindex $result 0] direction]
 } -result {10000 fall}
+
+# edges and oscillation
+
+test edges-1.1 {rise and fall of a 30% duty square wave} -body {
+    lassign [logicRecord {5e-6 15e-6 25e-6} 3e-6] times values
+    concat [wavrel::edges $times $values 0.6 rise] [wavrel::edges $times $values 0.6 fall]
+} -match within -result {{5e-6 1e-15} {15e-6 1e-15} {25e-6 1e-15} {8e-6 1e-15} {18e-6 1e-15} {28e-6 1e-15}}
+
+test edges-1.2 {t_from drops the early edges} -body {
+    lassign [logicRecord [lateRises] 4e-6] times values
+    set edges [wavrel::edges $times $values 0.6 rise 15e-6]
+    list [llength $edges] [lindex $edges 0] [lindex $edges 1]
+} -match within -result {{22 0} {19.5e-6 1e-15} {31e-6 1e-15}}
+
+test edges-1.3 {no edge gives an empty list} -body {
+    list [wavrel::edges {0 1 2} {0.0 0.5 0.0} 0.6 rise] [wavrel::edges {0 1 2} {0.0 1.2 1.2} 0.6 fall]
+} -result {{} {}}
+
+test edges-2.1 {lists of unequal length} -body {
+    wavrel::edges {0 1 2} {0.0 1.2} 0.6 rise
+} -returnCodes error -result {wavrel: time and value lists differ in length (3 and 2)}
+
+test edges-2.2 {value that is not a number} -body {
+    wavrel::edges {0 1 2} {0.0 high 0.0} 0.6 rise
+} -returnCodes error -result {wavrel: values has a value that is not a finite number at index 1 (high)}
+
+test edges-2.3 {unknown direction} -body {
+    wavrel::edges {0 1 2} {0.0 1.2 0.0} 0.6 up
+} -returnCodes error -result {wavrel: unknown direction up (rise or fall)}
+
+test edges-2.4 {t_from after the record} -body {
+    wavrel::edges {0 1 2} {0.0 1.2 0.0} 0.6 rise 2
+} -returnCodes error -match glob -result {wavrel: t_from 2.0 is not inside the record*}
+
+test oscillation-1.1 {100 kHz after three irregular edges} -body {
+    lassign [logicRecord [lateRises] 4e-6] times values
+    set result [wavrel::oscillation [wavrel::edges $times $values 0.6 rise]]
+    list [dict get $result freq] [dict get $result built] [dict get $result index] \
+        [dict get $result early] [dict get $result count]
+} -match within -result {{100e3 1e-4} {31e-6 1e-15} {3 0} {3 0} {24 0}}
+
+test oscillation-1.2 {same record from t_from} -body {
+    lassign [logicRecord [lateRises] 4e-6] times values
+    set result [wavrel::oscillation [wavrel::edges $times $values 0.6 rise 15e-6]]
+    list [dict get $result freq] [dict get $result built] [dict get $result early]
+} -match within -result {{100e3 1e-4} {31e-6 1e-15} {1 0}}
+
+test oscillation-1.3 {period 1.5% long is inside 2% and outside 1%} -body {
+    # periods of 10.25, 10.15, then 10 us
+    set edges {0.0 10.25e-6 20.4e-6}
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend edges [expr {(20.4 + 10.0 * $k) * 1e-6}]
+    }
+    set loose [wavrel::oscillation $edges]
+    set tight [wavrel::oscillation $edges 16 0.01]
+    list [dict get $loose built] [dict get $loose early] [dict get $tight built] [dict get $tight early]
+} -match within -result {{10.25e-6 1e-15} {1 0} {20.4e-6 1e-15} {2 0}}
+
+test oscillation-1.4 {frequency over fewer periods} -body {
+    set edges {0.0 8e-6 16e-6 26e-6 36e-6 46e-6 56e-6}
+    set result [wavrel::oscillation $edges 4]
+    list [dict get $result freq] [dict get $result built] [dict get [wavrel::oscillation $edges 6 0.5] freq]
+} -match within -result {{100e3 1e-4} {16e-6 1e-15} {107142.857142857 1e-4}}
+
+test oscillation-1.5 {regular from the first edge} -body {
+    set result [wavrel::oscillation {0.0 10e-6 20e-6 30e-6 40e-6} 4]
+    list [dict get $result built] [dict get $result early] [dict get $result count]
+} -result {0.0 0 5}
+
+test oscillation-2.1 {too few edges} -body {
+    wavrel::oscillation [lrange [lateRises] 0 15]
+} -returnCodes error -result {wavrel: 16 edges, at least 17 are needed for a frequency over 16 periods}
+
+test oscillation-2.2 {last period off} -body {
+    wavrel::oscillation {0 10 20 30 40 52} 4
+} -returnCodes error -result {wavrel: oscillation is not regular at the end, the last period (12 s) is more than 2.0% off the mean of the last 4 (10.5 s)}
+
+test oscillation-2.3 {edges going back} -body {
+    wavrel::oscillation {0 10 20 15 30} 2
+} -returnCodes error -match glob -result {wavrel: edges is not increasing at index 3*}
 
 # loop margin
 
