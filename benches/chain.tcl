@@ -51,4 +51,4 @@ proc chain::main {} {
     figure select_db [expr {20.0 * log10([dict get $wanted amp] / [dict get $unwanted amp])}]
 }
 
-chain::main
+wavrel::bench::main chain::main

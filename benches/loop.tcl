@@ -70,4 +70,4 @@ proc loop::main {} {
     figure pm_deg [lindex $margins [wavrel::worst $margins min]]
 }
 
-loop::main
+wavrel::bench::main loop::main

@@ -71,4 +71,4 @@ proc noise::main {} {
     }
 }
 
-noise::main
+wavrel::bench::main noise::main

@@ -70,4 +70,4 @@ proc osc::main {} {
     figure early_edges_code128 [dict get $result early]
 }
 
-osc::main
+wavrel::bench::main osc::main

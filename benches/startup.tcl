@@ -48,4 +48,4 @@ proc startup::main {} {
     figure settle_us [lindex $times_us [wavrel::worst $times_us max]]
 }
 
-startup::main
+wavrel::bench::main startup::main

@@ -48,4 +48,4 @@ proc thd::main {} {
     }
 }
 
-thd::main
+wavrel::bench::main thd::main

@@ -79,7 +79,7 @@ proc trim::main {} {
 }
 
 if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
-    trim::sample
+    wavrel::bench::main trim::sample
 } else {
-    trim::main
+    wavrel::bench::main trim::main
 }

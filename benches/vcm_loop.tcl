@@ -71,4 +71,4 @@ proc vcm_loop::main {} {
     figure zout_100k_ohm $zout
 }
 
-vcm_loop::main
+wavrel::bench::main vcm_loop::main

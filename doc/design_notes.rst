@@ -74,7 +74,7 @@ channels. The channels sit in weak inversion, 1.7 replica widths each. With this
    * - ff_hot
      - 0.79 Vpp
      - 0.98454
-     - not read (run stopped)
+     - 47 us
 
 The 400 mVpp carrier changed none of the three frequencies by more than 0.001%. The switch
 current follows the bias, which moves by -41% and +46% over the corners, so the pair's

@@ -48,7 +48,7 @@ proc wavrel::bench::deck {name body} {
 }
 
 # ngspice in batch; any error, abort or failed step voids the run
-proc wavrel::bench::ngspice {path} {
+proc wavrel::bench::ngspice {path {fallback 0}} {
     variable runs
     incr runs
     set log [file rootname $path].log
@@ -67,6 +67,9 @@ proc wavrel::bench::ngspice {path} {
         {(?m)^[^\n]*Unable to open[^\n]*}
         {(?m)^[^\n]*Transient op finished[^\n]*}
     } {
+        if {$fallback && [string match *Transient* $pattern]} {
+            continue
+        }
         if {[regexp $pattern $text line]} {
             error "wavrel: ngspice on [file tail $path]: [string trim $line]; see $log"
         }
@@ -74,15 +77,29 @@ proc wavrel::bench::ngspice {path} {
     return $text
 }
 
-proc wavrel::bench::run {name body} {
+proc wavrel::bench::run {name body {fallback 0}} {
     set path [deck $name $body]
     set here [pwd]
     cd [file dirname $path]
     try {
-        return [ngspice $path]
+        return [ngspice $path $fallback]
     } finally {
         cd $here
     }
+}
+
+# positions, among the analyses of a run, of those whose operating point fell back to a transient
+proc wavrel::bench::fallbacks {log} {
+    set found {}
+    set count 0
+    foreach line [split $log \n] {
+        if {[string match "No. of Data Rows*" $line]} {
+            incr count
+        } elseif {[string match "*Transient op finished*" $line]} {
+            lappend found $count
+        }
+    }
+    return [lsort -unique -integer $found]
 }
 
 proc wavrel::bench::bits {code} {
@@ -159,11 +176,20 @@ proc wavrel::bench::sweeps {name entries} {
     }
     lappend control ".endc"
     lassign [lindex $entries 0] code q
-    run $name [join [list [frame "dc {vdd/3} ac 1"] [pins $code $q] {*}$control] \n]
+    set log [run $name [join [list [frame "dc {vdd/3} ac 1"] [pins $code $q] {*}$control] \n] [expr {[llength $entries] > 1}]]
     set results {}
     for {set index 0} {$index < [llength $entries]} {incr index} {
         set data [wavrel::read_wrdata [file join [dir] ${name}_$index.txt]]
         lappend results [list [wavrel::scale $data] [wavrel::column $data gain mag]]
+    }
+
+    # the operating point of a long sweep can fall back to a transient one, which may leave a
+    # node unsettled, so each such code is solved again in a run of its own
+    foreach index [fallbacks $log] {
+        if {$index >= [llength $entries]} {
+            error "wavrel: $name fell back to a transient operating point after its last analysis"
+        }
+        lset results $index [lindex [sweeps ${name}_again$index [list [lindex $entries $index]]] 0]
     }
     return $results
 }
@@ -216,7 +242,7 @@ proc wavrel::bench::derive {text cell copy instance node port {child ""} {child_
     }
     set start [string first ".subckt $cell " $text]
     set end [string first ".ends" $text $start]
-    set body [string range $text $start [expr {$end - 1}]]
+    set body [string trimright [string range $text $start [expr {$end - 1}]]]
     set lines {}
     set found 0
     foreach line [split $body \n] {
@@ -246,4 +272,12 @@ proc wavrel::bench::derive {text cell copy instance node port {child ""} {child_
     }
     lset lines 0 ".subckt $copy $ports $port"
     return "[join $lines \n]\n.ends $copy\n"
+}
+
+# a bench's entry: any error ends it with its message and a non-zero exit
+proc wavrel::bench::main {script} {
+    if {[catch {uplevel #0 $script} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

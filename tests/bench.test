@@ -1,0 +1,54 @@
+package require tcltest 2
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require wavrel_bench
+
+test fallbacks-1.1 {positions of analyses whose operating point fell back} -body {
+    set log [join {
+        "Note: Starting dynamic gmin stepping"
+        "No. of Data Rows : 121"
+        "Note: Transient op started"
+        "Note: Transient op finished successfully"
+        "No. of Data Rows : 121"
+        "No. of Data Rows : 121"
+        "Note: Transient op finished successfully"
+        "No. of Data Rows : 121"
+    } \n]
+    wavrel::bench::fallbacks $log
+} -result {1 3}
+
+test fallbacks-1.2 {a clean log has none} -body {
+    wavrel::bench::fallbacks "No. of Data Rows : 121\nNo. of Data Rows : 121"
+} -result {}
+
+test bits-1.1 {msb first} -body {
+    list [wavrel::bench::bits 1] [wavrel::bench::bits 128] [wavrel::bench::bits 89]
+} -result {{0 0 0 0 0 0 0 1} {1 0 0 0 0 0 0 0} {0 1 0 1 1 0 0 1}}
+
+test bits-1.2 {a code off the array fails} -body {
+    wavrel::bench::bits 256
+} -returnCodes error -match glob -result {*not 0 to 255*}
+
+test bits-1.3 {a garbled code fails} -body {
+    wavrel::bench::bits 8x
+} -returnCodes error -match glob -result {*not 0 to 255*}
+
+test derive-1.1 {one node of one instance becomes a new port} -body {
+    set text ".subckt top a b\nx1 a n1 leaf\nx2 n1 b leaf \$ note\n.ends top\n"
+    wavrel::bench::derive $text top top_probe x2 n1 brk
+} -result ".subckt top_probe a b brk\nx1 a n1 leaf\nx2 brk b leaf\n.ends top_probe\n"
+
+test derive-1.2 {an instance gets the new node and a renamed child} -body {
+    set text ".subckt top a b\nx1 a b leaf\n.ends top\n"
+    wavrel::bench::derive $text top top_probe x1 "" brk leaf leaf_probe
+} -result ".subckt top_probe a b brk\nx1 a b brk leaf_probe\n.ends top_probe\n"
+
+test derive-1.3 {a missing node fails} -body {
+    wavrel::bench::derive ".subckt top a\nx1 a leaf\n.ends top\n" top copy x1 zz brk
+} -returnCodes error -match glob -result {*has no node zz*}
+
+test derive-1.4 {a missing subcircuit fails} -body {
+    wavrel::bench::derive ".subckt other a\n.ends other\n" top copy x1 a brk
+} -returnCodes error -match glob -result {*no .subckt top*}
+
+cleanupTests
