@@ -27,10 +27,7 @@ proc chain::main {} {
         [dut] \
         [ramp_pins $code] \
         "eosc_en osc_en 0 vdd 0 0" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=10" \
+        [control_head] \
         "save v(out) v(xdut.vcm)" \
         [format "tran %.4g %.6g 0 %.4g uic" $step $stop $step] \
         "wrdata chain_out.txt v(out) v(xdut.vcm)" \

@@ -22,10 +22,7 @@ proc loop::gain {code} {
         "vprobe out ota_out dc 0 ac {vac}" \
         "iprobe 0 ota_out dc 0 ac {iac}" \
         [pins $code] \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=10" \
+        [control_head] \
         "ac dec 40 1k 300meg" \
         "let tv = -v(ota_out)/v(out)" \
         "wrdata voltage_$code.txt tv" \
@@ -39,15 +36,7 @@ proc loop::gain {code} {
         ".endc"] \n]
     run loop_$code $body
 
-    set voltage [wavrel::read_wrdata [file join [dir] voltage_$code.txt]]
-    set current [wavrel::read_wrdata [file join [dir] current_$code.txt]]
-    set freqs [wavrel::scale $voltage]
-    if {$freqs ne [wavrel::scale $current]} {
-        error "wavrel: the two injections ran on different frequencies"
-    }
-    lassign [wavrel::double_injection \
-        [wavrel::column $voltage tv re] [wavrel::column $voltage tv im] \
-        [wavrel::column $current ti re] [wavrel::column $current ti im]] re im
+    lassign [injected voltage_$code.txt current_$code.txt] freqs re im
     return [wavrel::loop_margin $freqs $re $im 30e3 300e3]
 }
 
@@ -55,13 +44,7 @@ proc loop::main {} {
     set margins {}
     foreach code {0 255} {
         set result [gain $code]
-        set count 0
-        foreach crossing [dict get $result crossings] {
-            incr count
-            figure crossing${count}_code${code}_khz [expr {[dict get $crossing freq] / 1e3}]
-            figure crossing${count}_code${code}_margin_deg [dict get $crossing margin_deg]
-        }
-        figure ugf_code${code}_mhz [expr {[dict get $result ugf] / 1e6}]
+        crossing_figures $result _code$code
         figure pm_code${code}_deg [dict get $result pm_deg]
         figure min_gain_code${code} [dict get $result min_gain]
         figure min_gain_code${code}_khz [expr {[dict get $result min_gain_freq] / 1e3}]

@@ -24,10 +24,7 @@ proc noise::main {} {
     set body [join [list \
         [frame "dc {vdd/3} ac 1"] \
         [pins $code] \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=10" \
+        [control_head] \
         "noise v(out) vsrc dec 50 1k 1meg 1" \
         "setplot noise1" \
         "wrdata spectrum.txt onoise_spectrum" \

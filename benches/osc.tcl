@@ -21,10 +21,7 @@ proc osc::run_one {name code carrier} {
         "vq1 q1 0 dc $vdd" \
         "vq0 q0 0 dc 0" \
         [format "vosc_en osc_en 0 pwl(0 0 %g 0 %g %g)" $enable [expr {$enable + 5e-9}] $vdd] \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=10" \
+        [control_head] \
         "save v(out) v(osc)" \
         [format "tran 20n %g 0 50n" $stop] \
         "wrdata ${name}.txt v(out) v(osc)" \

@@ -19,10 +19,7 @@ proc startup::main {} {
         [dut] \
         [ramp_pins $code] \
         "eosc_en osc_en 0 vdd 0 0" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=10" \
+        [control_head] \
         "save v(out) v(xdut.vcm) v(xdut.ibias_ota) v(xdut.ibias_vcm) v(xdut.ibias_sq)" \
         [format "tran %.4g %.6g 0 200n uic" $step $stop] \
         "wrdata startup_out.txt v(xdut.vcm) v(xdut.ibias_ota) v(xdut.ibias_vcm) v(xdut.ibias_sq) v(out)" \

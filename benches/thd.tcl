@@ -22,10 +22,7 @@ proc thd::main {} {
     set body [join [list \
         [frame $source] \
         [pins $code] \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=10" \
+        [control_head] \
         "save v(out)" \
         [format "tran %.4g %.6g 0 %.4g" $step $stop $step] \
         "wrdata tran_out.txt v(out)" \

@@ -23,10 +23,7 @@ proc vcm_loop::main {} {
         "cadc out 0 5p" \
         "xdut vdd 0 in out trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc vcm_sense wavrel_vprobe" \
         [pins $code] \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=10" \
+        [control_head] \
         "ac dec 40 1k 300meg" \
         "let tv = -v(xdut.vcm)/v(vcm_sense)" \
         "wrdata voltage.txt tv" \
@@ -43,23 +40,9 @@ proc vcm_loop::main {} {
         ".endc"] \n]
     run vcm_loop $body
 
-    set voltage [wavrel::read_wrdata [file join [dir] voltage.txt]]
-    set current [wavrel::read_wrdata [file join [dir] current.txt]]
-    set freqs [wavrel::scale $voltage]
-    if {$freqs ne [wavrel::scale $current]} {
-        error "wavrel: the two injections ran on different frequencies"
-    }
-    lassign [wavrel::double_injection \
-        [wavrel::column $voltage tv re] [wavrel::column $voltage tv im] \
-        [wavrel::column $current ti re] [wavrel::column $current ti im]] re im
+    lassign [injected voltage.txt current.txt] freqs re im
     set result [wavrel::loop_margin $freqs $re $im]
-    set count 0
-    foreach crossing [dict get $result crossings] {
-        incr count
-        figure crossing${count}_khz [expr {[dict get $crossing freq] / 1e3}]
-        figure crossing${count}_margin_deg [dict get $crossing margin_deg]
-    }
-    figure ugf_mhz [expr {[dict get $result ugf] / 1e6}]
+    crossing_figures $result
     figure pm_deg [dict get $result pm_deg]
 
     # closed-loop impedance seen by the section's returns

@@ -17,7 +17,7 @@ simulation in ``[spice]`` of ``signoff/wavrel.toml``. The circuit was not change
 Trim sweep run time
 -------------------
 
-The full 256-code sweep of ``trim`` took 2 min 41 s at tt. The ac points hardly count:
+The full 256-code sweep of ``trim`` took 2 min 41 s at tt in a ``signoff sim`` run of its own. The ac points hardly count:
 ten codes took 5.4 s with 121 points a code and 5.2 s with one point, so the time goes
 into the operating point that ngspice solves again for every code. A mismatch sample needs
 only the rows at the best code, so ``trim`` runs the shared binary search there (about ten
@@ -92,6 +92,17 @@ budget. The input pair gives about 7.8 nV/rtHz at 25 uA a side and the NMOS mirr
 output noise is 152 uV at tt (``noise``), inside the 200 uV row, so the current was left as
 it is.
 
+Block budgets missed
+--------------------
+
+Three block budgets of the plan are missed in the first cut, each without a row of the
+specification failing. The bias current moves by -33% and +38% over the corners against about
+30%, since a constant-gm bias in weak inversion gives a current proportional to absolute
+temperature over the resistor. The OTA's output stage then runs at 68 uA at ss_cold, 8.6 to
+11 times the peak load current rather than 10, and THD there is still -81 dBc (``thd``). The
+squarer's hysteresis is 7.2 mV at ff_hot against about 10 mV, and it moves by about 0.4 mV for
+each percent of mismatch between its cross-coupled loads and their diodes.
+
 Out-to-inn capacitance
 ----------------------
 
@@ -102,4 +113,34 @@ below the 8.5 of the specification. Out-to-inn capacitance therefore has its own
 
 Bench run times at tt
 ---------------------
+
+The times below were read from the run folders of the CI run of commit 0092528, in which
+``signoff run`` ran every bench, corner and sample on 8 cores at once, so each bench shared
+the machine with the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - time at tt
+   * - trim (256-code sweep, fine sweeps)
+     - 314 s
+   * - osc (search, three 1.2 ms transients)
+     - 531 s
+   * - thd
+     - 71 s
+   * - chain
+     - 40 s
+   * - noise
+     - 19 s
+   * - idle
+     - 10 s
+   * - loop
+     - 6 s
+   * - startup (1 us ramp)
+     - 4 s
+   * - vcm_loop
+     - 3 s
+
+The whole of ``.ci/run`` took 17 minutes in that run, of which the ``spec`` check took 728 s.
 

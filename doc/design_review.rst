@@ -97,7 +97,7 @@ was eased for any fix.
        oscillation grows two to four times slower than the 0.6 ms wait assumes; at ss_cold
        code 128 a quiet input stays under the squarer's threshold.
      - medium
-     - K' = 0.141 with R1a open (Q near -20); the wait and time-out of the logic are sized
-       for the slowest trial code.
+     - K' near 0.141 with R1a open (Q near -20) at ss_cold, where the K switch's current is
+       least; the wait and time-out of the logic are sized for the slowest trial code.
      - Row osc_start at ss_cold, code 128, without a carrier (561 us); the logic bench (not
        built yet).

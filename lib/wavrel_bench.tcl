@@ -7,7 +7,7 @@ namespace eval wavrel::bench {
     variable target 100e3
     variable nominal_code 89
     variable runs 0
-    namespace export setting vdd dir figure deck run bits pins ramp_pins alter_pins dut frame sweeps centre fine best_code slurp derive
+    namespace export setting vdd dir figure deck run bits pins ramp_pins alter_pins dut frame sweeps centre fine best_code slurp derive injected crossing_figures control_head
 }
 
 proc wavrel::bench::setting {name} {
@@ -164,7 +164,7 @@ proc wavrel::bench::frame {source {supply "dc {vdd}"}} {
 
 # several ac sweeps in one run: each entry is {code q start stop per_decade}
 proc wavrel::bench::sweeps {name entries} {
-    set control [list ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"]
+    set control [list [control_head]]
     set index 0
     foreach entry $entries {
         lassign $entry code q start stop per_decade
@@ -280,4 +280,34 @@ proc wavrel::bench::main {script} {
         puts stderr $message
         exit 1
     }
+}
+
+# loop gain from the voltage and current injection runs at one break point
+proc wavrel::bench::injected {voltage_file current_file} {
+    set voltage [wavrel::read_wrdata [file join [dir] $voltage_file]]
+    set current [wavrel::read_wrdata [file join [dir] $current_file]]
+    set freqs [wavrel::scale $voltage]
+    if {$freqs ne [wavrel::scale $current]} {
+        error "wavrel: the two injections ran on different frequencies"
+    }
+    lassign [wavrel::double_injection \
+        [wavrel::column $voltage tv re] [wavrel::column $voltage tv im] \
+        [wavrel::column $current ti re] [wavrel::column $current ti im]] re im
+    return [list $freqs $re $im]
+}
+
+# every unity crossing of a loop_margin result, with its margin
+proc wavrel::bench::crossing_figures {result {suffix ""}} {
+    set count 0
+    foreach crossing [dict get $result crossings] {
+        incr count
+        figure crossing${count}${suffix}_khz [expr {[dict get $crossing freq] / 1e3}]
+        figure crossing${count}${suffix}_margin_deg [dict get $crossing margin_deg]
+    }
+    figure ugf${suffix}_mhz [expr {[dict get $result ugf] / 1e6}]
+}
+
+# start of a control block whose wrdata files the measurement code reads
+proc wavrel::bench::control_head {} {
+    return ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10"
 }

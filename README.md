@@ -41,7 +41,31 @@ sg13_lv transistors at 1.2 V with the kit's rhigh, rppd and cap_cmim devices.
 
 ## Results
 
-RESULTS
+All figures below are from schematic transistors with estimated wire loads, taken from the
+`signoff run` that CI made of commit 0092528 (`build/signoff/wavrel/spec/values.csv` of that
+run). The verdict of that run was SIGNOFF OPEN: every transistor row was met, and the rows of
+the model and the calibration logic, which are not built yet, stand in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| centre frequency error at the best code | within 1.5% | -0.02% | +0.29% | +0.10% |
+| best trim code | 8 to 247 (review R1) | 90 | 12 | 233 |
+| Q at the best code, q pins at 2'b10 | 8.5 to 11.5 | 10.13 | 10.08 | 10.15 |
+| gain at the centre frequency | 0 dB within 2 dB | -0.12 dB | -0.24 dB | -0.06 dB |
+| THD, 400 mVpp at the centre frequency | at most -50 dBc | -77.7 dBc | -81.4 dBc | -75.5 dBc |
+| output noise, 1 kHz to 1 MHz | at most 200 uV | 155 uV | 157 uV | 147 uV |
+| supply current at rest | at most 300 uA | 236 uA | | |
+| 100 kHz carrier over an equal 200 kHz tone, from power-up | at least 20 dB | 23.7 dB | 23.6 dB | 23.7 dB |
+| OTA phase margin in the section, codes 0 and 255 | at least 45 deg | 66.5 deg | 73.1 deg | 58.6 deg |
+| signal-ground buffer phase margin | at least 45 deg | 57.4 deg | 62.7 deg | 51.1 deg |
+| bias and signal ground settled, 1 us ramp | at most 50 us | 1.5 us | 4.8 us | 0.04 us |
+| calibration oscillation regular, code 128 | at most 1000 us | 115 us | 562 us | 47 us |
+| centre frequency at the nominal code 89, untrimmed | printed | +0.45% | -36.8% | +68.4% |
+
+With 16 mismatch samples at tt the centre frequency error stayed within -0.23% and +0.20%, Q
+within 9.70 and 10.81, and the gain within -0.41 dB and +0.47 dB. The largest step of the trim
+array was 0.82% at tt. The ratio of the calibration oscillation to the centre frequency, from
+`make osc` at each corner, was 0.98759 at tt, 0.98781 at ss_cold and 0.98454 at ff_hot.
 
 ## Use
 
