@@ -60,20 +60,32 @@ channels. The channels sit in weak inversion, 1.7 replica widths each. With this
    :header-rows: 1
 
    * - corner
+     - centre frequency (ac)
+     - oscillation, quiet input
+     - oscillation, 400 mVpp carrier
+     - ratio
      - swing
-     - oscillation over centre frequency
      - regular edges after osc_en, code 128
    * - tt
-     - 0.53 Vpp
+     - 99.976 kHz
+     - 98.735 kHz
+     - 98.735 kHz
      - 0.98759
+     - 0.53 Vpp
      - 115 us
    * - ss_cold
-     - 0.23 Vpp
+     - 100.30 kHz
+     - 99.072 kHz
+     - 99.072 kHz
      - 0.98781
+     - 0.23 Vpp
      - 561 us
    * - ff_hot
+     - 100.10 kHz
+     - 98.552 kHz
+     - 98.552 kHz
+     - 0.98455
      - 0.79 Vpp
-     - 0.98454
      - 47 us
 
 The 400 mVpp carrier changed none of the three frequencies by more than 0.001%. The switch

@@ -65,7 +65,7 @@ the model and the calibration logic, which are not built yet, stand in `signoff/
 With 16 mismatch samples at tt the centre frequency error stayed within -0.23% and +0.20%, Q
 within 9.70 and 10.81, and the gain within -0.41 dB and +0.47 dB. The largest step of the trim
 array was 0.82% at tt. The ratio of the calibration oscillation to the centre frequency, from
-`make osc` at each corner, was 0.98759 at tt, 0.98781 at ss_cold and 0.98454 at ff_hot.
+`make osc` at each corner, was 0.98759 at tt, 0.98781 at ss_cold and 0.98455 at ff_hot.
 
 ## Use
 
