@@ -42,8 +42,9 @@ sg13_lv transistors at 1.2 V with the kit's rhigh, rppd and cap_cmim devices.
 ## Results
 
 All figures below are from schematic transistors with estimated wire loads, taken from the
-`signoff run` that CI made of commit 0092528 (`build/signoff/wavrel/spec/values.csv` of that
-run). The verdict of that run was SIGNOFF OPEN: every transistor row was met, and the rows of
+`signoff run` that `.ci/run` made in a clean clone of commit 0092528
+(`build/signoff/wavrel/spec/values.csv` of that run); the same run of commit 7b84b31 gave the
+same figures. The verdict of that run was SIGNOFF OPEN: every transistor row was met, and the rows of
 the model and the calibration logic, which are not built yet, stand in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot |
