@@ -47,7 +47,8 @@ proc wavrel::bench::deck {name body} {
     return $path
 }
 
-# ngspice in batch; any error, abort or failed step voids the run
+# ngspice in batch; any error, abort or failed step voids the run, and so does an operating
+# point that fell back to a transient one unless the caller solves such analyses again
 proc wavrel::bench::ngspice {path {fallback 0}} {
     variable runs
     incr runs
@@ -59,17 +60,17 @@ proc wavrel::bench::ngspice {path {fallback 0}} {
     if {$status} {
         error "wavrel: ngspice failed on [file tail $path]: $message; see $log"
     }
-    foreach pattern {
+    set patterns {
         {(?m)^\s*(Error|ERROR|Fatal)\b[^\n]*}
         {(?m)^[^\n]*simulation\(s\) aborted[^\n]*}
         {(?m)^[^\n]*Timestep too small[^\n]*}
         {(?m)^[^\n]*no such vector[^\n]*}
         {(?m)^[^\n]*Unable to open[^\n]*}
-        {(?m)^[^\n]*Transient op finished[^\n]*}
-    } {
-        if {$fallback && [string match *Transient* $pattern]} {
-            continue
-        }
+    }
+    if {!$fallback} {
+        lappend patterns {(?m)^[^\n]*Transient op finished[^\n]*}
+    }
+    foreach pattern $patterns {
         if {[regexp $pattern $text line]} {
             error "wavrel: ngspice on [file tail $path]: [string trim $line]; see $log"
         }
