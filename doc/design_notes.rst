@@ -14,6 +14,14 @@ stepping from that state spent 27 s and then gave up. The same deck converged in
 with ``noopiter``, which starts straight from gmin stepping, so the option is set for every
 simulation in ``[spice]`` of ``signoff/wavrel.toml``. The circuit was not changed.
 
+With ``noopiter`` in place, the trim sweep at ff_hot in the CI run of commit 83f9a51 still
+had one code (82) whose operating point fell back to a transient one after gmin and source
+stepping failed, and the bench stopped there. The same code converged in about 1 s in a run of
+its own, and a run of codes 0 to 89 with ``reset`` before each analysis avoided the fallback
+but doubled the time. ``sweeps`` in ``lib/wavrel_bench.tcl`` now finds each analysis whose
+operating point fell back and solves that code again alone, where a fallback still stops the
+bench.
+
 Trim sweep run time
 -------------------
 
