@@ -1,9 +1,12 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/wavrel.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := trim thd noise idle chain loop vcm_loop startup osc
 JOBS ?= $(shell nproc)
+PYTHON_EXE ?= python3
+DRAWN := wavrel_ota wavrel_res wavrel_cmain
 
-.PHONY: all netlist check-netlist characterise test unit signoff pending osc clean
+.PHONY: all netlist check-netlist layout rules plots characterise crossings test unit signoff pending osc clean
 
 all: netlist characterise
 
@@ -12,6 +15,20 @@ netlist: spice/wavrel_trim.spice
 
 spice/wavrel_trim.spice: scripts/gen_trim.tcl
 	tclsh scripts/gen_trim.tcl > $@
+
+# drawn blocks, written to build/gds
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/common.py
+	$(PYTHON_EXE) $<
+
+# the project's own measure of lu.b and the wide-metal spacing
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# layout images for the docs, outside ci
+plots: layout
+	$(PYTHON_EXE) scripts/plot_layout.py $(DRAWN)
 
 check-netlist:
 	tclsh scripts/gen_trim.tcl | diff -u spice/wavrel_trim.spice - > /dev/null || \
@@ -22,17 +39,33 @@ characterise:
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/characterise
 	@cat build/characterise/spec/table.md
 
-test: check-netlist unit signoff pending
+test: check-netlist unit layout rules signoff pending
 
 unit:
 	tclsh tests/all.tcl
+	$(PYTHON_EXE) -m unittest tests/test_rules.py
 
+# every configuration runs even when one before it fails
 signoff:
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	@status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# the corners' crossings, outside ci
+CROSSINGS := ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := trim thd noise chain loop vcm_loop startup osc
+
+crossings:
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim corners/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) --out build/crossings/$$corner \
+			> build/crossings/$$corner.log 2>&1 || { echo "crossings: $$corner stopped"; status=1; }; \
+		cat build/crossings/$$corner.log; \
+	done; exit $$status
 
 # calibration oscillation against the ac centre frequency, outside ci
 osc:

@@ -100,8 +100,21 @@ The 400 mVpp carrier changed none of the three frequencies by more than 0.001%. 
 current follows the bias, which moves by -41% and +46% over the corners, so the pair's
 resistance moves with it. Sized for Q near -20 at ss_cold, the pair leaves a larger excess
 at ff_hot, where the oscillation grows until the OTA clips 49 mV above ground and the ratio
-falls by 0.3%. The spread of 0.33% is just over the 0.3% budget and stands in
-``signoff/pending``.
+falls by 0.3%. The spread of 0.33% was just over the 0.3% budget.
+
+Two changes that kept the switch's current a copy of the bias missed (``doc/attempts/``): a
+pair and replica six times wider in deeper weak inversion, and a separate beta multiplier for
+the switch, whose current still spread 1.91 times from ss_cold to ff_hot. The swing follows
+the replica current less the current at which the pair's resistance is critical, and a
+current proportional to temperature over rppd cannot follow that. The fourth version adds to
+the mirror input kb a current set by the gate-source voltage of a weak-inversion NMOS across
+185 kohm of rppd, which falls with temperature and process speed while ``ibias_k`` rises
+(``doc/attempts/soft_limit_3.md``). The replica current then spreads 1.34 times in place of
+2.48. On the schematic the ``osc`` bench gave ratios of 0.98780 at tt, 0.98779 at ss_cold and
+0.98776 at ff_hot, a spread of 0.004%, with swings of 0.27 to 0.42 Vpp and the output at least
+155 mV from either rail at the three corners and at ss_cold_hv and ff_hot_lv. The slowest
+start at code 128 became 466 us at ss_cold. The project's row osc_ratio holds the ratio within
+0.15% of 0.9878 at every corner.
 
 OTA noise
 ---------
@@ -130,6 +143,93 @@ Capacitance from out to inn damps the section directly. With 0.1 pF there in pla
 2 fF estimate, ``trim`` at ss_cold gave Q = 8.37 at the best code against 10.08 without it,
 below the 8.5 of the specification. Out-to-inn capacitance therefore has its own budget of
 10 fF (about 2% of Q at ss_cold), and the drawn capacitors must keep C1 and C2 apart.
+
+Drawn blocks
+------------
+
+The OTA, the section's resistors and the main capacitors are drawn by one script each under
+``layout/`` and simulated from their extracted netlists in every row of
+``signoff/wavrel.toml``. The bias, signal ground, squarer and trim array are still schematic,
+and the routing between blocks is estimated in ``wavrel_section``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - matching
+     - area
+   * - wavrel_ota
+     - input pair in common centroid (ABBA over BAAB, four rows of 5 um fingers) with
+       dummies at the row ends; mirror and cascode rows interdigitated; Cc and Rz beside
+       the output stage
+     - 17421 um2
+   * - wavrel_res
+     - Ra at units 9 and 11 of one row of 21 equal rppd units, Rb around them, a dummy at
+       each end; R1b placed among the R2 units of the same width
+     - 15580 um2
+   * - wavrel_cmain
+     - C1 and C2 each eight 37 um units in common centroid, C2 rows inside and C1 rows
+       outside, with a strip on node a between the out and inn plates
+     - 32242 um2
+
+.. image:: img/wavrel_ota.png
+.. image:: img/wavrel_res.png
+.. image:: img/wavrel_cmain.png
+
+Divider matching
+----------------
+
+With rppd units of 2 um by 22.95 um the row rb_ra_mc of ``signoff/wavrel_res.toml`` failed:
+9.96392 at tt, sample 9, against at least 9.9642 (the nominal 10.0143 within 0.5%). Over 300
+samples the ratio's sigma was 0.174%, set by the two Ra units. The units are now 4 um by
+46.03 um, the length trimmed because the contact resistance halves at the double width, and
+each keeps its resistance within 0.05%. The nominal ratio is 10.0144 and the sigma 0.0857%
+over 300 samples at tt (``signoff sim signoff/wavrel_res.toml res_ratio --samples 300``). The
+area rose by 38%.
+
+The ratio of R2 to R1b has a sigma of 0.86% in the same 300 samples, set by the single R1b
+unit. It moves Q by about 4.3% for each percent, and the Q row's mismatch samples stayed
+within the specification's 8.5 to 11.5, so the rhigh units were left as they are.
+
+Layout failures
+---------------
+
+``wavrel_res``: the first DRC run flagged Cnt.f and Gat.d at the Q switches, where the poly
+strap over the gate contacts touched the diffusion. The strap now sits 0.1 um above it. M2.d
+flagged the short Metal2 piece of the R1a via stack, which was widened by a Metal2 patch.
+When the K switch's Vgs/R devices were added, the script stopped on its own overlap check
+("metal2 kb at 75.36 runs into k_fb at 75.86"): the wider xmk_ref lifted the PMOS row's gate
+tracks to the level of the new K row tracks. The k_fb and k_vgs risers now sit left of kb, so
+the tracks from the two rows end before they meet. The first place for the four Vgs/R units
+lay over the grown PMOS row, which the layout plot showed before DRC ran, and they now stand
+past the well's edge.
+
+``wavrel_cmain``: the capacitance bench first read the branch currents with ``ii()``, which
+``.meas`` cannot parse, and now reads them through current-controlled sources. A one-point
+``.ac`` gave "out of interval" in ``.meas``, so the bench sweeps three points. The planted
+fault's ``make layout`` in a copy of the project needs every drawn block, not only the
+patched one, because the rows of the section simulate all three.
+
+Operating point with the extracted blocks
+-----------------------------------------
+
+The first run on the extracted blocks stopped ``loop`` and ``vcm_loop`` at ss_cold, where gmin
+and source stepping both failed and ngspice fell back to a transient operating point, which
+the benches refuse. Magic extracts the body of each drawn resistor as a net of its own,
+coupled to its neighbours and to ground (53 such nets in ``wavrel_res`` and two in
+``wavrel_ota``), and the extraction holds each to ground through 1e15 ohm only. A shunt of
+1e12 ohm on every node (``rshunt``) converged ``loop`` but not ``vcm_loop``, and 1e11 ohm
+converged both but left 11 of the 256 codes of the trim sweep at ss_cold on a transient
+operating point, one of which fell back again when solved alone. With 1e10 ohm in ``[spice]``
+that code converges. On the loop deck with the schematic OTA, which converged without a
+shunt, 1e10 ohm moved the loop gain by 0.025% and its phase by 0.07 degrees at 100 kHz, and
+the phase by 0.003 degrees at the unity-gain frequency. The largest resistance of the section
+is R1a at 584 kohm.
+
+Since those body nets take the resistors' capacitance to the substrate (about 19 fF an rppd
+unit), the extracted netlists carry it on nets that no terminal touches, so it loads no node
+of the section. The body capacitance of the largest unit gives a time constant of about
+60 ps, whose corner lies far above the section's band.
 
 Bench run times at tt
 ---------------------

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below was shown with a concrete failing case,
 worked by hand or with behavioural models, and was fixed in the plan before the circuits
-were written. A second reading of the plan found R9 to R11. No limit of the specification
+were written. A second reading of the plan found R9 to R11, and the review of the first cut found R12 and R14. No limit of the specification
 was eased for any fix.
 
 .. list-table::
@@ -82,8 +82,9 @@ was eased for any fix.
      - high
      - Out-to-inn capacitance has its own budget of 10 fF, the trim array included. C1 and
        C2 are drawn as separate groups with metal on A or signal ground between them.
-     - The schematic carries a 2 fF estimate (``wavrel_section``); the drawn capacitors (not
-       built yet).
+     - Row out_inn_ff of ``signoff/wavrel_cmain.toml`` on the extracted ``wavrel_cmain``
+       (``cap``, every corner, at most 10 fF), and the 1 fF estimate for the routing between
+       blocks in ``wavrel_section``.
    * - R10
      - No row ran the transistor squarer, and the bias had no output for it, so a squarer
        that never toggles at ss_cold would pass every row.
@@ -101,3 +102,19 @@ was eased for any fix.
        least; the wait and time-out of the logic are sized for the slowest trial code.
      - Row osc_start at ss_cold, code 128, without a carrier (561 us); the logic bench (not
        built yet).
+   * - R12
+     - Once the OTA is simulated from its extracted layout, a fault planted in its schematic
+       (Cc a hundred times too small) reaches no row, since the rows never read the schematic.
+     - medium
+     - The OTA's planted fault patches its layout script (``tests/faults/ota_small_cc_layout.patch``,
+       Cc drawn 8 um square) and is built by ``make layout``.
+     - The ``faults`` check of ``signoff/wavrel.toml``, which must fail row ota_pm.
+   * - R14
+     - A layout fault that changes no connection and breaks none of the kit's rules (a dummy
+       moved into the divider, one substrate tie left out) passes DRC and LVS, so it cannot
+       show that the checks of a drawn block work.
+     - medium
+     - The layout fault drops the vias that join the C2 bottom plates to port a
+       (``tests/faults/cmain_dropped_via.patch``), a slip that changes a connection.
+     - The ``faults`` check of ``signoff/wavrel_cmain.toml``, which must fail
+       lvs:wavrel_cmain.

@@ -20,10 +20,4 @@ xc2_6 inn a cap_cmim w=37u l=37u
 xc2_7 inn a cap_cmim w=37u l=37u
 xc2_8 inn a cap_cmim w=37u l=37u
 
-* plate parasitics: metal5 bottom plate 7.1 aF/um2 on 1460 um2 with fringe, top plate fringe
-xcp_c1_bot out vss cparasitic c=92f
-xcp_c1_top a vss cparasitic c=8f
-xcp_c2_bot a vss cparasitic c=92f
-xcp_c2_top inn vss cparasitic c=8f
-
 .ends wavrel_cmain

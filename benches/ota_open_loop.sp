@@ -1,0 +1,31 @@
+wavrel_ota open loop with the section load
+
+vsup vdd 0 dc {vdd}
+vcm vcm 0 dc {vdd/3}
+ibias ibias 0 dc 10u
+
+xdut vdd 0 vcm inn out ibias wavrel_ota
+
+* section load: adc, c1 to node a, r1b to signal ground, r2 back to inn
+cadc out 0 5p
+c1 out a 30p
+r1b a vcm 13.6k
+r2 out inn 212k
+
+* loop closed for the operating point only, inn driven for ac
+lbreak out inn 1e12
+cbreak inn drive 1
+vdrive drive 0 dc 0 ac 1
+
+* .meas alone saves no vector for vdb and vp
+.save v(out)
+.ac dec 40 10 1g
+
+* out/inn is the loop gain with its sign flipped, so its phase at unity is the margin
+.meas ac dc_gain_db find vdb(out) at=10
+.meas ac ugf when vdb(out)=0 cross=last
+.meas ac ugf_mhz param='ugf/1e6'
+.meas ac phase_ugf find vp(out) when vdb(out)=0 cross=last
+.meas ac pm_deg param='phase_ugf*180/3.14159265'
+
+.end
