@@ -50,6 +50,22 @@ def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(index).insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
 
 
+# tie ring of four kit pcells, 1 um wide, with metal1 joining the corners. with no gap the
+# sides abut the top and bottom pieces, so that the nbulay of ntap1 pieces merges (NBL.b)
+def ring(cell, kind, x1, y1, x2, y2, gap=0.0, inset=0.16):
+    across = device(cell.layout(), kind, w=f"{x2 - x1:.2f}u", l="1u")
+    along = device(cell.layout(), kind, w="1u", l=f"{y2 - y1 - 2.0 - 2 * gap:.2f}u")
+    place(cell, across, x1, y1)
+    place(cell, across, x1, y2 - 1.0)
+    place(cell, along, x1, y1 + 1.0 + gap)
+    place(cell, along, x2 - 1.0, y1 + 1.0 + gap)
+
+    box(cell, "Metal1", x1 + 0.08, y1 + inset, x2 - 0.08, y1 + 1.0 - inset)
+    box(cell, "Metal1", x1 + 0.08, y2 - 1.0 + inset, x2 - 0.08, y2 - inset)
+    box(cell, "Metal1", x1 + 0.08, y1 + inset, x1 + 0.92, y2 - inset)
+    box(cell, "Metal1", x2 - 0.92, y1 + inset, x2 - 0.08, y2 - inset)
+
+
 # via stack centred on x, y, from the kit's pcell
 def via(cell, bottom, top, x, y, columns=1, rows=1):
     stack = device(cell.layout(), "via_stack", b_layer=bottom, t_layer=top,

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import box, device, label, new, place, via, write  # noqa: E402
+from common import box, device, label, new, place, ring, via, write  # noqa: E402
 
 UNIT = 37.0            # mim side, 2.06 pF a unit and eight to a group
 PLATE = 0.6            # metal5 beyond the mim
@@ -60,23 +60,6 @@ def half(cell, unit, upper):
             via(cell, "Metal5", "TopMetal1", x + 2.0 + 1.5 * step, mirror(y) if upper else y)
 
 
-def substrate_ring(cell, x1, y1, x2, y2):
-    width = x2 - x1
-    height = y2 - y1
-    across = device(cell.layout(), "ptap1", w=f"{width:.2f}u", l="1u")
-    along = device(cell.layout(), "ptap1", w="1u", l=f"{height - 4.0:.2f}u")
-    place(cell, across, x1, y1)
-    place(cell, across, x1, y2 - 1.0)
-    place(cell, along, x1, y1 + 2.0)
-    place(cell, along, x2 - 1.0, y1 + 2.0)
-
-    # metal1 over the four pieces, so that the corners join
-    box(cell, "Metal1", x1 + 0.08, y1 + 0.18, x2 - 0.08, y1 + 0.82)
-    box(cell, "Metal1", x1 + 0.08, y2 - 0.82, x2 - 0.08, y2 - 0.18)
-    box(cell, "Metal1", x1 + 0.08, y1 + 0.18, x1 + 0.92, y2 - 0.18)
-    box(cell, "Metal1", x2 - 0.92, y1 + 0.18, x2 - 0.08, y2 - 0.18)
-
-
 def main():
     layout, top = new("wavrel_cmain")
     unit = device(layout, "cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u")
@@ -97,9 +80,9 @@ def main():
     label(top, "TopMetal1", "a", PORT, ROW_C2 - 3.5, PORT + 4.0, ROW_C2 - 1.5)
     label(top, "TopMetal1", "inn", PORT, CENTRE - 1.5, PORT + 4.0, CENTRE + 1.5)
 
-    ring = (PORT - 4.0, bottom - 4.0, SHIELD[1] + 4.0, mirror(bottom) + 4.0)
-    substrate_ring(top, *ring)
-    label(top, "Metal1", "vss", ring[0] + 0.08, CENTRE - 2.0, ring[0] + 0.92, CENTRE + 2.0)
+    ring_box = (PORT - 4.0, bottom - 4.0, SHIELD[1] + 4.0, mirror(bottom) + 4.0)
+    ring(top, "ptap1", *ring_box, gap=1.0, inset=0.18)
+    label(top, "Metal1", "vss", ring_box[0] + 0.08, CENTRE - 2.0, ring_box[0] + 0.92, CENTRE + 2.0)
 
     print(write(layout, top))
 

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import box, device, label, new, place, write  # noqa: E402
+from common import box, device, label, new, place, ring, write  # noqa: E402
 
 FINGER = 5.0           # every mos finger is 5 um wide, as in the schematic
 STRIP = 0.3            # metal1 over each source and drain, as wide as the end diffusion
@@ -129,22 +129,6 @@ class Row:
 
     def extent(self):
         return self.x - 0.31, self.y - 0.52, self.end + 0.31, self.y + FINGER + 0.52
-
-
-# the side pieces abut the top and bottom ones, so that the nbulay of ntap1 pieces merges (NBL.b)
-def ring(cell, kind, x1, y1, x2, y2):
-    across = device(cell.layout(), kind, w=f"{x2 - x1:.2f}u", l="1u")
-    along = device(cell.layout(), kind, w="1u", l=f"{y2 - y1 - 2.0:.2f}u")
-    place(cell, across, x1, y1)
-    place(cell, across, x1, y2 - 1.0)
-    place(cell, along, x1, y1 + 1.0)
-    place(cell, along, x2 - 1.0, y1 + 1.0)
-
-    # metal1 over the four pieces, so that the corners join
-    box(cell, "Metal1", x1 + 0.08, y1 + 0.16, x2 - 0.08, y1 + 0.84)
-    box(cell, "Metal1", x1 + 0.08, y2 - 0.84, x2 - 0.08, y2 - 0.16)
-    box(cell, "Metal1", x1 + 0.08, y1 + 0.16, x1 + 0.92, y2 - 0.16)
-    box(cell, "Metal1", x2 - 0.92, y1 + 0.16, x2 - 0.08, y2 - 0.16)
 
 
 def around(extents, clear=CLEAR):
