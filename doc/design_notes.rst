@@ -231,6 +231,15 @@ unit), the extracted netlists carry it on nets that no terminal touches, so it l
 of the section. The body capacitance of the largest unit gives a time constant of about
 60 ps, whose corner lies far above the section's band.
 
+Memory of the trim sweep
+------------------------
+
+The first CI run on the extracted blocks lost ``trim`` at ff_hot: ngspice warned that its data
+approached 9.4 GB and was then killed, with the sweeps of the other corners running beside it
+on a machine of 24 GB. One run holds all 256 ac analyses of the sweep, and with the extracted
+blocks every analysis kept the vector of every node. The sweeps now save only ``v(out)`` and
+``v(src)``, which the gain needs, and the same sweep at ff_hot then stayed near 55 MB.
+
 Bench run times at tt
 ---------------------
 

@@ -165,7 +165,8 @@ proc wavrel::bench::frame {source {supply "dc {vdd}"}} {
 
 # several ac sweeps in one run: each entry is {code q start stop per_decade}
 proc wavrel::bench::sweeps {name entries} {
-    set control [list [control_head]]
+    # every vector of 256 extracted sweeps kept in one run took over 9 GB
+    set control [list [control_head] "save v(out) v(src)"]
     set index 0
     foreach entry $entries {
         lassign $entry code q start stop per_decade
