@@ -144,6 +144,171 @@ Capacitance from out to inn damps the section directly. With 0.1 pF there in pla
 below the 8.5 of the specification. Out-to-inn capacitance therefore has its own budget of
 10 fF (about 2% of Q at ss_cold), and the drawn capacitors must keep C1 and C2 apart.
 
+Crossings of the corners
+------------------------
+
+The lock's corners pair slow transistors with the low supply and cold, and fast ones with the
+high supply and hot. Four crossings that the specification's ranges also allow are kept in
+``corners/crossings.toml``, and ``make crossings`` runs every bench of the section there, once
+and without mismatch, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - transistors, supply, temperature, passives
+   * - ss_cold_hv
+     - ss, 1.32 V, -40 C, wcs
+   * - ff_hot_lv
+     - ff, 1.08 V, 85 C, bcs
+   * - ss_hot_bcs
+     - ss, 1.08 V, 85 C, bcs
+   * - ff_cold_wcs
+     - ff, 1.32 V, -40 C, wcs
+
+The table below is from one ``make crossings JOBS=3`` run of the drawn design as committed in
+a523f2e, with the OTA, the resistors and the main capacitors extracted. Every row of the
+specification was met at every crossing, so no case needed a row of its own. The lowest
+margin is THD at ff_hot_lv, -62.1 dBc with the second harmonic at -63.6 dBc and the third at
+-68.9 dBc (``thd``), where signal ground sits at 0.36 V and the 400 mVpp output comes within
+0.16 V of ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - bench
+     - figures
+     - result
+   * - ss_cold_hv
+     - trim
+     - f0 error +0.19%, Q 10.29, gain -0.01 dB
+     - met
+   * - ss_cold_hv
+     - thd
+     - THD -78.2 dBc
+     - met
+   * - ss_cold_hv
+     - noise
+     - noise 158 uV
+     - met
+   * - ss_cold_hv
+     - chain
+     - carrier over tone 23.8 dB
+     - met
+   * - ss_cold_hv
+     - loop
+     - margin 72.8 deg
+     - met
+   * - ss_cold_hv
+     - vcm_loop
+     - margin 62.8 deg
+     - met
+   * - ss_cold_hv
+     - startup
+     - settled in 12.3 us
+     - met
+   * - ss_cold_hv
+     - osc
+     - ratio 0.98765, swing 0.28 Vpp, regular at code 128 in 306 us
+     - met
+   * - ff_hot_lv
+     - trim
+     - f0 error +0.02%, Q 10.20, gain -0.04 dB
+     - met
+   * - ff_hot_lv
+     - thd
+     - THD -62.1 dBc
+     - met
+   * - ff_hot_lv
+     - noise
+     - noise 148 uV
+     - met
+   * - ff_hot_lv
+     - chain
+     - carrier over tone 23.7 dB
+     - met
+   * - ff_hot_lv
+     - loop
+     - margin 59.5 deg
+     - met
+   * - ff_hot_lv
+     - vcm_loop
+     - margin 51.7 deg
+     - met
+   * - ff_hot_lv
+     - startup
+     - settled in 1.8 us
+     - met
+   * - ff_hot_lv
+     - osc
+     - ratio 0.98736, swing 0.41 Vpp, regular at code 128 in 118 us
+     - met
+   * - ss_hot_bcs
+     - trim
+     - f0 error -0.12%, Q 10.06, gain -0.22 dB
+     - met
+   * - ss_hot_bcs
+     - thd
+     - THD -62.9 dBc
+     - met
+   * - ss_hot_bcs
+     - noise
+     - noise 148 uV
+     - met
+   * - ss_hot_bcs
+     - chain
+     - carrier over tone 23.6 dB
+     - met
+   * - ss_hot_bcs
+     - loop
+     - margin 59.7 deg
+     - met
+   * - ss_hot_bcs
+     - vcm_loop
+     - margin 51.8 deg
+     - met
+   * - ss_hot_bcs
+     - startup
+     - settled in 3.5 us
+     - met
+   * - ss_hot_bcs
+     - osc
+     - ratio 0.98750, swing 0.36 Vpp, regular at code 128 in 175 us
+     - met
+   * - ff_cold_wcs
+     - trim
+     - f0 error -0.37%, Q 10.31, gain +0.03 dB
+     - met
+   * - ff_cold_wcs
+     - thd
+     - THD -77.3 dBc
+     - met
+   * - ff_cold_wcs
+     - noise
+     - noise 157 uV
+     - met
+   * - ff_cold_wcs
+     - chain
+     - carrier over tone 23.9 dB
+     - met
+   * - ff_cold_wcs
+     - loop
+     - margin 72.9 deg
+     - met
+   * - ff_cold_wcs
+     - vcm_loop
+     - margin 63.2 deg
+     - met
+   * - ff_cold_wcs
+     - startup
+     - settled in 8.5 us
+     - met
+   * - ff_cold_wcs
+     - osc
+     - ratio 0.98770, swing 0.32 Vpp, regular at code 128 in 405 us
+     - met
+
 Drawn blocks
 ------------
 
@@ -273,3 +438,7 @@ the machine with the others.
 
 The whole of ``.ci/run`` took 17 minutes in that run, of which the ``spec`` check took 728 s.
 
+With the OTA, the resistors and the main capacitors extracted, ``.ci/run`` took 1737 s (29
+minutes) in a clean clone of commit 8cae89f beside a copy of the shared documents with an empty
+HOME, of which the ``spec`` check of ``signoff/wavrel.toml`` took 1677 s and the three drawn
+blocks' configurations under a minute together.

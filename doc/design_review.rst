@@ -100,8 +100,9 @@ was eased for any fix.
      - medium
      - K' near 0.141 with R1a open (Q near -20) at ss_cold, where the K switch's current is
        least; the wait and time-out of the logic are sized for the slowest trial code.
-     - Row osc_start at ss_cold, code 128, without a carrier (561 us); the logic bench (not
-       built yet).
+     - Row osc_start at every corner, code 128, without a carrier (561 us at ss_cold in the
+       first cut; 304 us at tt, the slowest, with the drawn blocks in the CI run of commit
+       8cae89f); the logic bench (not built yet).
    * - R12
      - Once the OTA is simulated from its extracted layout, a fault planted in its schematic
        (Cc a hundred times too small) reaches no row, since the rows never read the schematic.

@@ -41,32 +41,59 @@ sg13_lv transistors at 1.2 V with the kit's rhigh, rppd and cap_cmim devices.
 
 ## Results
 
-All figures below are from schematic transistors with estimated wire loads, taken from the
-`signoff run` that `.ci/run` made in a clean clone of commit 0092528
-(`build/signoff/wavrel/spec/values.csv` of that run); the same run of commit 7b84b31 gave the
-same figures. The verdict of that run was SIGNOFF OPEN: every transistor row was met, and the rows of
-the model and the calibration logic, which are not built yet, stand in `signoff/pending`.
+The figures below come from the `.ci/run` of commit 8cae89f in a clean clone beside a copy of
+the shared documents, with an empty HOME (`build/signoff/wavrel/spec/values.csv` of that run).
+The OTA, the section's resistors and the main capacitors were simulated from the netlists
+extracted from their layouts, with their wiring capacitance ("extracted core" below). The bias,
+signal ground, squarer and trim array are still schematic, with estimated wire loads, so
+`signoff` labels every row "met on the schematic". The verdict of that run was SIGNOFF OPEN:
+every transistor row was met, and the rows of the model and the calibration logic, which are
+not built yet, stand in `signoff/pending`. The three drawn blocks each passed DRC, LVS and
+their own row with SIGNOFF PASS in the same run.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| centre frequency error at the best code | within 1.5% | -0.02% | +0.29% | +0.10% |
-| best trim code | 8 to 247 (review R1) | 90 | 12 | 233 |
-| Q at the best code, q pins at 2'b10 | 8.5 to 11.5 | 10.13 | 10.08 | 10.15 |
-| gain at the centre frequency | 0 dB within 2 dB | -0.12 dB | -0.24 dB | -0.06 dB |
-| THD, 400 mVpp at the centre frequency | at most -50 dBc | -77.7 dBc | -81.4 dBc | -75.5 dBc |
-| output noise, 1 kHz to 1 MHz | at most 200 uV | 155 uV | 157 uV | 147 uV |
-| supply current at rest | at most 300 uA | 236 uA | | |
-| 100 kHz carrier over an equal 200 kHz tone, from power-up | at least 20 dB | 23.7 dB | 23.6 dB | 23.7 dB |
-| OTA phase margin in the section, codes 0 and 255 | at least 45 deg | 66.5 deg | 73.1 deg | 58.6 deg |
-| signal-ground buffer phase margin | at least 45 deg | 57.4 deg | 62.7 deg | 51.1 deg |
-| bias and signal ground settled, 1 us ramp | at most 50 us | 1.5 us | 4.8 us | 0.04 us |
-| calibration oscillation regular, code 128 | at most 1000 us | 115 us | 562 us | 47 us |
-| centre frequency at the nominal code 89, untrimmed | printed | +0.45% | -36.8% | +68.4% |
+| row | limit | view | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| centre frequency error at the best code | within 1.5% | extracted core | +0.16% | -0.11% | -0.12% |
+| best trim code | 8 to 247 (review R1) | extracted core | 89 | 12 | 233 |
+| Q at the best code, q pins at 2'b10 | 8.5 to 11.5 | extracted core | 10.24 | 10.25 | 10.22 |
+| gain at the centre frequency | 0 dB within 2 dB | extracted core | -0.03 dB | -0.10 dB | +0.01 dB |
+| THD, 400 mVpp at the centre frequency | at most -50 dBc | extracted core | -77.2 dBc | -82.2 dBc | -75.4 dBc |
+| output noise, 1 kHz to 1 MHz | at most 200 uV | extracted core | 156 uV | 158 uV | 147 uV |
+| supply current at rest | at most 300 uA | extracted core | 236 uA |  |  |
+| 100 kHz carrier over an equal 200 kHz tone, from power-up | at least 20 dB | extracted core | 23.7 dB | 23.8 dB | 23.8 dB |
+| OTA phase margin in the section, codes 0 and 255 | at least 45 deg | extracted core | 66.4 deg | 72.7 deg | 59.0 deg |
+| signal-ground buffer phase margin | at least 45 deg | extracted core | 57.5 deg | 62.5 deg | 51.6 deg |
+| bias and signal ground settled, 1 us ramp | at most 50 us | extracted core | 5.3 us | 14.2 us | 0.6 us |
+| calibration oscillation regular, code 128 | at most 1000 us | extracted core | 304 us | 268 us | 97 us |
+| ratio of oscillation to centre frequency | 0.9878 within 0.15% (project row) | extracted core | 0.98763 | 0.98760 | 0.98760 |
+| centre frequency at the nominal code 89, untrimmed | printed | extracted core | +0.16% | -36.92% | +67.77% |
 
-With 16 mismatch samples at tt the centre frequency error stayed within -0.23% and +0.20%, Q
-within 9.70 and 10.81, and the gain within -0.41 dB and +0.47 dB. The largest step of the trim
-array was 0.82% at tt. The ratio of the calibration oscillation to the centre frequency, from
-`make osc` at each corner, was 0.98759 at tt, 0.98781 at ss_cold and 0.98455 at ff_hot.
+With 16 mismatch samples at tt the centre frequency error stayed within -0.20% and +0.24%, Q
+within 9.61 and 10.71, and the gain within -0.48 dB and +0.37 dB (extracted core). The largest
+step of the trim array was 0.82% at tt. The oscillation's swing at the best code was 0.34 Vpp
+at tt, 0.27 Vpp at ss_cold and 0.42 Vpp at ff_hot (`osc`).
+
+| drawn block | row of its own configuration | tt | ss_cold | ff_hot | area |
+|---|---|---|---|---|---|
+| wavrel_ota | phase margin with the section's load, at least 45 deg | 86.7 deg | 97.1 deg | 75.0 deg | 17421 um2 |
+| wavrel_ota | unity-gain frequency, 6 to 20 MHz | 9.99 MHz | 14.9 MHz | 8.35 MHz | |
+| wavrel_res | Rb/Ra within 0.5% of 10.0143, 16 mismatch samples | 10.000 to 10.032 | | | 15580 um2 |
+| wavrel_cmain | out-to-inn capacitance, at most 10 fF | 0.011 fF | 0.011 fF | 0.011 fF | 32242 um2 |
+
+![wavrel_ota](doc/img/wavrel_ota.png)
+
+The OTA's input pair is a common-centroid array with dummies, and its mirror and cascode pairs
+are interdigitated.
+
+![wavrel_res](doc/img/wavrel_res.png)
+
+Ra and Rb share one common-centroid row of equal rppd units with a dummy at each end, and R1b
+lies among the R2 units.
+
+![wavrel_cmain](doc/img/wavrel_cmain.png)
+
+C1 and C2 are separate common-centroid groups, with a strip on node a between their out and
+inn plates.
 
 ## Use
 
