@@ -441,4 +441,5 @@ The whole of ``.ci/run`` took 17 minutes in that run, of which the ``spec`` chec
 With the OTA, the resistors and the main capacitors extracted, ``.ci/run`` took 1737 s (29
 minutes) in a clean clone of commit 8cae89f beside a copy of the shared documents with an empty
 HOME, of which the ``spec`` check of ``signoff/wavrel.toml`` took 1677 s and the three drawn
-blocks' configurations under a minute together.
+blocks' configurations under a minute together. In a clean clone of the same commit with
+nothing beside it, where the lock check has nothing to compare, it took 1514 s (25 minutes).

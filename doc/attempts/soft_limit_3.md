@@ -26,5 +26,8 @@ Figure: the ratio of oscillation to centre frequency spreads by 0.004% over the 
 against the 0.3% budget (0.33% before), and the output stays at least 155 mV from both rails
 at every corner and crossing. The replica current now spreads 1.34 times from ss_cold to
 ff_hot, against 2.48 times before. The supply current at rest stays 235.9 uA at tt (`idle`).
-Met on the schematic. The drawn `wavrel_res` carries the change, and the row osc_start and
-the `osc` figures of the final run are taken on its extracted netlist.
+Met on the schematic. The drawn `wavrel_res` carries the change. On the extracted OTA,
+resistors and main capacitors, the CI run of commit 8cae89f gave ratios of 0.98763 at tt,
+0.98760 at ss_cold and 0.98760 at ff_hot (spread 0.003%), swings of 0.34, 0.27 and 0.42 Vpp,
+and regular edges at code 128 after 304, 268 and 97 us. `make crossings` gave ratios of
+0.98736 to 0.98770 at the four crossings. Met.
