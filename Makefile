@@ -6,15 +6,22 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 DRAWN := wavrel_ota wavrel_res wavrel_cmain
 
-.PHONY: all netlist check-netlist layout rules plots characterise crossings test unit signoff pending osc clean
+.PHONY: all netlist check-netlist model layout rules plots characterise crossings test unit signoff pending osc calibrate sampler curves clean
 
-all: netlist characterise
+all: netlist model characterise
 
 # generated netlists
 netlist: spice/wavrel_trim.spice
 
 spice/wavrel_trim.spice: scripts/gen_trim.tcl
 	tclsh scripts/gen_trim.tcl > $@
+
+# the section's model; every bench that simulates it compiles its own copy into its run folder
+model: build/model/wavrel_section.osdi
+
+build/model/wavrel_section.osdi: model/wavrel_section.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # drawn blocks, written to build/gds
 layout: $(DRAWN:%=build/gds/%.gds)
@@ -25,6 +32,10 @@ build/gds/%.gds: layout/%.py layout/common.py
 # the project's own measure of lu.b and the wide-metal spacing
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# the datasheet's curves from the last signoff run of signoff/wavrel.toml, outside ci
+curves:
+	tclsh scripts/plot_curves.tcl build/signoff/wavrel/spec
 
 # layout images for the docs, outside ci
 plots: layout
@@ -39,7 +50,7 @@ characterise:
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/characterise
 	@cat build/characterise/spec/table.md
 
-test: check-netlist unit layout rules signoff pending
+test: check-netlist unit model layout rules signoff pending
 
 unit:
 	tclsh tests/all.tcl
@@ -70,6 +81,27 @@ crossings:
 # calibration oscillation against the ac centre frequency, outside ci
 osc:
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(or $(CORNER),tt) -j $(JOBS) --out build/osc
+
+# the calibration logic around the transistors from power-up, outside ci
+calibrate:
+	@mkdir -p build/calibrate
+	@for corner in tt ss_cold ff_hot; do \
+		( $(SIGNOFF) sim corners/calibrate.toml calibrate --corner $$corner --samples 0 --out build/calibrate/$$corner \
+			> build/calibrate/$$corner.log 2>&1; echo $$? > build/calibrate/$$corner.status ) & \
+	done; wait
+	@status=0; for corner in tt ss_cold ff_hot; do \
+		cat build/calibrate/$$corner.log; \
+		[ "$$(cat build/calibrate/$$corner.status)" = 0 ] || { echo "calibrate: $$corner stopped"; status=1; }; \
+	done; exit $$status
+
+# the output's drive of the adc's switched sampling capacitor, outside ci
+sampler:
+	@mkdir -p build/sampler
+	@status=0; for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim corners/sampler.toml sampler --corner $$corner --samples 0 -j $(JOBS) --out build/sampler/$$corner \
+			> build/sampler/$$corner.log 2>&1 || { echo "sampler: $$corner stopped"; status=1; }; \
+		cat build/sampler/$$corner.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

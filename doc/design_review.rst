@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below was shown with a concrete failing case,
 worked by hand or with behavioural models, and was fixed in the plan before the circuits
-were written. A second reading of the plan found R9 to R11, and the review of the first cut found R12 and R14. No limit of the specification
+were written. A second reading of the plan found R9 to R11, and the review of the first cut found R12 to R15. No limit of the specification
 was eased for any fix.
 
 .. list-table::
@@ -42,20 +42,25 @@ was eased for any fix.
      - high
      - A K switch whose channel saturates near 50 mV limits the amplitude before the OTA
        clips; a comparator with hysteresis against vcm as the squarer.
-     - ``osc`` prints the ratio from a transistor oscillation at each corner; the model bench
-       (not built yet).
+     - ``osc`` prints the ratio from a transistor oscillation at each corner, with the project
+       row osc_ratio; ``model`` fits the ratio with the carrier at every corner, and row cal
+       holds the code that the logic chooses around the model with a fixed target.
    * - R4
      - A 400 mVpp carrier at the input locks the oscillation once it is within 1% of the
        carrier, and the chosen code ends 1 to 2.5% low.
      - high
      - Series and shunt NMOS in R1a isolate the input while osc_en is high.
-     - ``osc`` with and without the carrier; the logic and model benches (not built yet).
+     - ``osc`` with and without the carrier; ``model`` takes the ratio from a transistor
+       oscillation with a 400 mVpp carrier and an equal 200 kHz tone, and calibrates around
+       the model with them (row cal); case ``carrier`` of ``logic`` (row logic_bench).
    * - R5
      - The model never starts to oscillate, since ngspice adds no noise, and the logic has no
        time-out.
      - medium
      - A kick on the osc_en edge in the model; fail after 1 ms without edges.
-     - The logic bench (not built yet).
+     - Cases ``best_code_12``, ``best_code_90`` and ``best_code_233`` of ``logic`` start
+       from the kick and finish; case ``no_kick`` must end in fail at the time-out (row
+       logic_bench). ``model`` sizes the kick from the transistors' own osc_en edge.
    * - R6
      - The loop gain dips below unity near f0 at ff_hot code 0, giving three unity crossings;
        the first shows 44 degrees though the loop is stable.
@@ -92,7 +97,8 @@ was eased for any fix.
      - ``wavrel_bias`` has an ``ibias_sq`` output; ``osc`` runs the whole circuit through
        the squarer and counts its edges.
      - Row osc_start (``osc``, every corner): regular edges on osc within the 1 ms time-out
-       at code 128; the model bench must fail on missing or extra edges (not built yet).
+       at code 128; ``model`` counts the osc edges after the settle wait against the periods
+       of out and stops on a missing or extra edge.
    * - R11
      - With R1a open the section's r rises to 0.064, so K' = 0.135 gives Q = -38 and the
        oscillation grows two to four times slower than the 0.6 ms wait assumes; at ss_cold
@@ -102,7 +108,8 @@ was eased for any fix.
        least; the wait and time-out of the logic are sized for the slowest trial code.
      - Row osc_start at every corner, code 128, without a carrier (561 us at ss_cold in the
        first cut; 304 us at tt, the slowest, with the drawn blocks in the CI run of commit
-       8cae89f); the logic bench (not built yet).
+       8cae89f); the logic waits 512 us before its first count and times out after 1 ms a
+       trial (``rtl/wavrel_cal.sv``, row logic_bench).
    * - R12
      - Once the OTA is simulated from its extracted layout, a fault planted in its schematic
        (Cc a hundred times too small) reaches no row, since the rows never read the schematic.
@@ -119,3 +126,20 @@ was eased for any fix.
        (``tests/faults/cmain_dropped_via.patch``), a slip that changes a connection.
      - The ``faults`` check of ``signoff/wavrel_cmain.toml``, which must fail
        lvs:wavrel_cmain.
+   * - R13
+     - A calibration target refitted at each corner hides the ratio's spread and follows a
+       fault. With the ratio of ff_hot folded in, row cal shows quantisation alone, and a slip
+       that moves the ratio moves the target with it.
+     - high
+     - The target is one parameter of ``rtl/wavrel_cal.sv`` (1296 counts), taken from the
+       ratio with the carrier at tt in a recorded run, and every bench uses it unchanged.
+     - Row cal at every corner; the planted fault ``tests/faults/bias_k_copy.patch`` moves
+       the ratio and must fail row cal.
+   * - R15
+     - The squarer can toggle on the K switch's kick at the osc_en edge, so a count from
+       the edge sees an extra edge and a short first period.
+     - medium
+     - The logic ignores osc edges during its settle wait, and ``model`` counts edges only
+       after the same wait.
+     - ``model`` stops on a missing or extra edge; the kick is present in every case of
+       ``logic`` but ``no_kick``.

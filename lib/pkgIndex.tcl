@@ -1,2 +1,6 @@
 package ifneeded wavrel_measure 1.0 [list source [file join $dir wavrel_measure.tcl]]
 package ifneeded wavrel_bench 1.0 [list source [file join $dir wavrel_bench.tcl]]
+package ifneeded wavrel_model 1.0 [list source [file join $dir wavrel_model.tcl]]
+package ifneeded wavrel_sampler 1.0 [list source [file join $dir wavrel_sampler.tcl]]
+package ifneeded wavrel_flow 1.0 [list source [file join $dir wavrel_flow.tcl]]
+package ifneeded wavrel_cosim 1.0 [list source [file join $dir wavrel_cosim.tcl]]

@@ -1,0 +1,393 @@
+Wavrel datasheet
+================
+
+Wavrel is a second-order bandpass filter macro for the analog front end of a microcontroller
+on IHP SG13G2. It passes a sensor carrier at 100 kHz with a Q of 10 and 0 dB gain into the
+5 pF sampling capacitor of the chip's ADC, from a 1 kOhm source. The section is a
+Deliyannis-Friend single-amplifier bandpass built from sg13_lv devices at 1.2 V, rhigh and rppd
+resistors and cap_cmim capacitors. At start-up a synthesisable calibration block,
+``wavrel_cal``, makes the section oscillate, counts the oscillation against a reference clock
+and binary-searches an 8-bit capacitor trim code, so that the centre frequency lands within
+1.5% of 100 kHz at every corner of process, supply and temperature.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                           +--------- C1 (16.5 pF + trim) ---------+
+                           |                                       |
+    in --R1a--[iso]--+---- A ---- C2 (16.5 pF + trim) ---- inn --+ |
+                     |                                           | |
+                    R1b                                  +- R2 --+ |
+                     |                                   |       | |
+                    vcm                                  |  (-)  | |
+                                                         |   OTA +-+--+--> out
+    wavrel_vcm   vdd/3 signal ground -> vcm              |  (+)       |
+    wavrel_bias  constant-gm bias -> ibias_*            inp --- Rb ---+
+    wavrel_squarer  out against vcm -> osc               |  (K switch, q1 q0)
+                                                        Ra
+    trim[7:0] --> wavrel_trim (matched units on C1, C2) |
+    osc_en ----> K switch, input isolation, squarer     vcm
+
+    clk, rst_n, start --> wavrel_cal --> trim[7:0], osc_en, busy, done, fail
+                              ^
+    osc ----------------------+
+
+The divider Rb and Ra feeds back K = Ra/(Ra + Rb) of the output to the OTA's non-inverting
+input, which raises Q from the passive value of 2, set by a 16 to 1 ratio of R2 to R1, to 10.
+The centre frequency is 1/(2 pi C sqrt(R1 R2)), so it follows rhigh's sheet resistance and
+temperature coefficient and the MIM capacitance, and is trimmed by the capacitance.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V.
+   * - in
+     - analog input
+     - Signal about vdd/3, from a source of 1 kOhm. About 584 kOhm to signal ground.
+   * - out
+     - analog output
+     - Filtered signal about vdd/3 into the ADC's 5 pF sampling capacitor.
+   * - trim7 to trim0
+     - digital input
+     - Capacitor trim code, 0 to 255. A higher code adds capacitance and lowers the centre
+       frequency.
+   * - q1, q0
+     - digital input
+     - Q trim. 2'b10 is nominal and each step moves Q by about 5%.
+   * - osc_en
+     - digital input
+     - High during calibration. Raises K until the section oscillates, opens the input
+       and powers the squarer.
+   * - osc
+     - digital output
+     - The squared oscillation while osc_en is high, low otherwise.
+
+Normal operation
+----------------
+
+With osc_en low the section is a bandpass filter at the centre frequency set by the trim
+code. The OTA and the signal-ground buffer draw 236 uA at 1.2 V and 27 C. The trim code must
+be held static while the filter is in use, since each code change moves charge between the
+array's units.
+
+Calibration
+-----------
+
+``wavrel_cal`` runs from the reference clock (8 MHz). A rising edge of start with the block
+idle asserts busy and osc_en and sets the first trial code 128. The section then oscillates
+at a fixed ratio below its centre frequency, limited in amplitude by a K switch whose channel
+saturates before the OTA clips, and the squarer turns the oscillation into osc.
+
+For each trial code the logic first waits, ignoring osc, for 4096 clocks (512 us) after osc_en
+rises and for 512 clocks (64 us) after each later code change. The squarer can toggle on the
+step at the osc_en edge, and the oscillation needs up to 306 us to build at code 128, so the
+first wait is the longer. The logic then counts clocks over 16 periods of osc. A count below
+the target means that the section is fast, so the bit under trial is kept. After the eight
+bits the codes one below and one above the result are measured as well, and the code whose
+count lies nearest the target is kept. osc_en and busy then fall, done rises and trim holds the
+chosen code.
+
+.. list-table:: Calibration timing
+   :header-rows: 1
+
+   * - Step
+     - Clocks at 8 MHz
+     - Time
+   * - first settle wait
+     - 4096
+     - 512 us
+   * - settle wait after a code change
+     - 512
+     - 64 us
+   * - count, 16 periods
+     - about 1300 (2200 at 58 kHz)
+     - 160 to 280 us
+   * - time-out of a trial without 16 periods
+     - 8192
+     - 1 ms
+   * - whole calibration, 10 trials
+     -
+     - 2.7 to 3.0 ms
+
+The target is 1296 counts, 16 periods at 8 MHz over 100 kHz times the ratio of oscillation
+to centre frequency, 0.987622, printed by the ``osc`` bench at tt with a 400 mVpp carrier in
+the CI run of commit 8cae89f. It is one parameter of the design, used unchanged at every corner.
+A trial that sees no 16 periods within its time-out ends the calibration with fail and done
+asserted and the power-on code 128 on trim. fail is also asserted when the chosen code is 0 or
+255, since the best code may then lie beyond the array.
+
+.. list-table:: wavrel_cal ports
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - Reference clock, 8 MHz.
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. trim returns to 128 and every other output to 0.
+   * - start
+     - input
+     - A rising edge starts a calibration. Ignored while busy.
+   * - osc
+     - input
+     - From the section's squarer, asynchronous, through a two-stage synchroniser.
+   * - trim[7:0]
+     - output
+     - Trim code, 128 after reset.
+   * - osc_en
+     - output
+     - High while the section oscillates.
+   * - busy
+     - output
+     - High from start to done.
+   * - done
+     - output
+     - High once a calibration has ended, until the next start or reset.
+   * - fail
+     - output
+     - With done: a time-out, or a chosen code of 0 or 255.
+
+.. list-table:: wavrel_cal parameter
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Function
+   * - TARGET
+     - 1296
+     - Clock count over 16 periods of osc at the wanted centre frequency.
+
+Electrical characteristics
+--------------------------
+
+The section's rows were simulated with the OTA, the resistors and the main capacitors
+extracted from their layouts and the bias, signal ground, squarer and trim array as
+schematics with estimated wire loads ("extracted core"). The corners are tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
+bcs). Mismatch figures are 16 fixed-seed samples at tt. Transistor figures come from the CI
+run of commit 8cae89f and the model and logic figures from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 12 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Source
+   * - Centre frequency error at the best code
+     - -0.20%
+     - +0.16%
+     - +0.24%
+     - within 1.5%
+     - extracted core, corners and mismatch
+   * - Centre frequency error at the code the logic chooses
+     - -0.10%
+     - +0.13%
+     - +0.17%
+     - within 1.5%
+     - model at each corner
+   * - Model against transistors, same code
+     - -0.03%
+     - -0.03%
+     - +0.00%
+     - within 1%
+     - model and extracted core
+   * - Q, q pins 2'b10
+     - 9.61
+     - 10.24
+     - 10.71
+     - 8.5 to 11.5
+     - extracted core, corners and mismatch
+   * - Gain at the centre frequency
+     - -0.48 dB
+     - -0.03 dB
+     - +0.37 dB
+     - within 2 dB
+     - extracted core, corners and mismatch
+   * - THD, 400 mVpp at the centre frequency
+     - -82.2 dBc
+     - -77.2 dBc
+     - -75.4 dBc
+     - at most -50 dBc
+     - extracted core
+   * - Output noise, 1 kHz to 1 MHz
+     - 147 uV
+     - 156 uV
+     - 158 uV
+     - at most 200 uV
+     - extracted core, .noise
+   * - Supply current at rest, 1.2 V, 27 C
+     -
+     - 236 uA
+     -
+     - at most 300 uA
+     - extracted core
+   * - Best trim code
+     - 12
+     - 89
+     - 233
+     - 8 to 247
+     - extracted core
+   * - Ratio of oscillation to centre frequency
+     - 0.98760
+     - 0.98763
+     - 0.98763
+     - 0.9878 within 0.15%
+     - extracted core, no carrier
+   * - Oscillation regular after osc_en, code 128
+     - 97 us
+     - 304 us
+     - 304 us
+     - at most 1000 us
+     - extracted core
+   * - Calibration time
+     - 2.71 ms
+     - 2.79 ms
+     - 3.01 ms
+     -
+     - logic around the model
+   * - OTA phase margin in the section
+     - 59.0 deg
+     - 66.4 deg
+     - 72.7 deg
+     - at least 45 deg
+     - extracted core
+   * - Bias and signal ground settled after a 1 us ramp
+     - 0.6 us
+     - 5.3 us
+     - 14.2 us
+     - at most 50 us
+     - extracted core
+
+The untrimmed centre frequency at the nominal code 89 lies 36.9% low at ss_cold and 67.8%
+high at ff_hot. The largest step of the array is 0.82% of the centre frequency, at code 0.
+
+Curves
+------
+
+.. figure:: img/response.png
+
+   Response at codes 0, 128, 255 and the best code at tt, extracted core.
+
+.. figure:: img/centre_code.png
+
+   Centre frequency against the trim code at each corner, extracted core.
+
+.. figure:: img/calibration.png
+
+   Top: out after osc_en rises at code 128, tt, extracted core, no carrier (``osc``). Bottom:
+   the trial codes of a calibration around the model with tt's parameters and the carrier at
+   the input (``model``).
+
+``tclsh scripts/plot_curves.tcl`` generates these images with gnuplot from a signoff run's
+folders (``make curves``).
+
+Model
+-----
+
+``model/wavrel_section.va`` has the ports of the top cell and reads like the section's
+equations. With the code read from the trim pins, the centre frequency is
+f0 = 1/(2 pi r_eff (c_fixed + code c_unit)). The bandpass is two states with the pole pair at
+f0 and Q, and its gain at f0 is gain_db from a 1 kOhm source. While osc_en is high the poles
+move to ratio times f0 with a negative damping of 1/q_osc, limited as a Van der Pol oscillator
+to the amplitude of the transistors, the input is scaled by isolation, and the squarer drives
+osc. ngspice adds no noise, so the rising edge of osc_en steps out by kick to start the
+oscillation. The model is continuous-time only.
+
+The ``model`` bench fits its parameters at each corner from the extracted core: f0, Q and gain
+from AC runs at codes 0, 128 and 255 and at the code nearest 100 kHz, kick and q_osc from a
+transient of the osc_en edge, and ratio and amplitude from an oscillation with a 400 mVpp
+carrier and an equal 200 kHz tone at the input, read after the logic's settle wait. It stops if
+osc gives a missing or extra edge against the periods of out.
+
+.. list-table:: Fitted parameters
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - r_eff (kOhm, with c_unit = 143 fF)
+     - 52.91
+     - 84.49
+     - 31.29
+   * - c_fixed (pF)
+     - 17.31
+     - 17.14
+     - 17.60
+   * - q_mid
+     - 10.24
+     - 10.25
+     - 10.22
+   * - ratio
+     - 0.98677
+     - 0.98675
+     - 0.98675
+   * - q_osc
+     - 19.0
+     - 17.4
+     - 19.1
+   * - amplitude (V peak)
+     - 0.171
+     - 0.137
+     - 0.211
+
+Output and the ADC
+------------------
+
+The rows hold with a static 5 pF load on out. The ADC's sampling capacitor instead connects
+for a track phase and arrives with the residue of its last conversion.
+
+Layout
+------
+
+.. figure:: img/wavrel_ota.png
+
+   wavrel_ota, 17421 um2.
+
+.. figure:: img/wavrel_res.png
+
+   wavrel_res, 15580 um2.
+
+.. figure:: img/wavrel_cmain.png
+
+   wavrel_cmain, 32242 um2.
+
+Changes from the specification
+------------------------------
+
+The trim array has 8 bits in place of 6. rhigh's sheet resistance and temperature
+coefficient and the MIM tolerance move the untrimmed centre frequency over 2.9 to 1 in
+capacitance, which a range of plus and minus 35% cannot reach, and 6 bits over that range
+give a 3% step, twice the whole error budget.
+
+The fixed part of each capacitor is 16.5 pF with 143 fF units, larger than the 6-bit plan
+needed, so that the best code lies between 12 and 233 at the three corners and calibration
+keeps at least 10 codes of margin at each end of the array.
+
+R1a is opened near node A by a series switch and its input end is tied to signal ground while
+osc_en is high. Without this a 400 mVpp carrier at the input locks the calibration
+oscillation once it lies within 1% of the carrier, and the chosen code ends 1 to 2.5% low.
+
+The K switch limits the oscillation softly. Its channel saturates once its segment carries more
+than about 50 mV, so the loop gain settles before the OTA clips and the ratio of oscillation to
+centre frequency holds within 0.01% over the corners. An oscillation limited by the OTA moved
+that ratio by several percent between corners.
