@@ -80,6 +80,8 @@ proc model::kick {code f0} {
 
 # the calibration oscillation with a 400 mVpp carrier and an equal 200 kHz tone at the input;
 # edges are read only after the logic's settle wait, since the squarer can toggle on the kick
+# a section whose oscillation clips at the OTA's rails stopped ngspice on a time step too small
+# with steps of up to 100 ns, so they are held to 20 ns
 proc model::oscillation {code f0} {
     variable enable
     variable settle
@@ -97,7 +99,7 @@ proc model::oscillation {code f0} {
         [stepped_pins $code $enable] \
         [control_head] \
         "save v(out) v(osc) v(xdut.vcm)" \
-        [format "tran 50n %g 0 100n" $stop] \
+        [format "tran 50n %g 0 20n" $stop] \
         "wrdata carrier.txt v(out) v(osc) v(xdut.vcm)" \
         ".endc"] \n]
 
