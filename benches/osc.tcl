@@ -45,12 +45,8 @@ proc osc::run_one {name code carrier} {
 }
 
 proc osc::main {} {
-    set best [best_code]
-    set code [dict get $best code]
-    lassign [fine fine [list [list $code 2 [dict get $best freq]]]] response
+    lassign [best_response] code response
     set f0 [dict get $response peak_freq]
-    figure best_code $code
-    figure f0_khz [expr {$f0 / 1e3}]
     foreach {name carrier} {quiet 0 carrier 1} {
         set result [run_one $name $code $carrier]
         figure osc_${name}_khz [expr {[dict get $result freq] / 1e3}]

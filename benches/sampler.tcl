@@ -121,12 +121,8 @@ proc sampler::main {} {
     variable steps
     variable limit
 
-    set best [best_code]
-    set code [dict get $best code]
-    lassign [fine fine [list [list $code 2 [dict get $best freq]]]] response
+    lassign [best_response] code response
     set f0 [dict get $response peak_freq]
-    figure best_code $code
-    figure f0_khz [expr {$f0 / 1e3}]
 
     # 400 mVpp at the output; the conversion rate follows f0 to keep the record coherent
     set amplitude [expr {0.2 / [dict get $response peak_mag]}]

@@ -179,8 +179,8 @@ The section's rows were simulated with the OTA, the resistors and the main capac
 extracted from their layouts and the bias, signal ground, squarer and trim array as
 schematics with estimated wire loads ("extracted core"). The corners are tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
-bcs). Mismatch figures are 16 fixed-seed samples at tt. Transistor figures come from the CI
-run of commit 8cae89f and the model and logic figures from the CI run named in the README.
+bcs). Mismatch figures are 16 fixed-seed samples at tt. Every figure comes from the CI run of
+commit a675dc2 unless its source names ``make calibrate``.
 
 .. list-table::
    :header-rows: 1
@@ -261,9 +261,21 @@ run of commit 8cae89f and the model and logic figures from the CI run named in t
    * - Calibration time
      - 2.71 ms
      - 2.79 ms
-     - 3.01 ms
+     - 3.00 ms
      -
      - logic around the model
+   * - Centre frequency error at the code the logic chooses, transistors
+     - -0.11%
+     - +0.16%
+     - +0.16%
+     - within 1.5%
+     - logic around the extracted core, ``make calibrate`` at commit 92657ab
+   * - Calibration time, transistors
+     - 2.71 ms
+     - 2.78 ms
+     - 3.01 ms
+     -
+     - logic around the extracted core, ``make calibrate`` at commit 92657ab
    * - OTA phase margin in the section
      - 59.0 deg
      - 66.4 deg
@@ -298,7 +310,8 @@ Curves
    the input (``model``).
 
 ``tclsh scripts/plot_curves.tcl`` generates these images with gnuplot from a signoff run's
-folders (``make curves``).
+folders (``make curves``). The images here were generated from the folders of the CI run of
+commit a675dc2.
 
 Model
 -----
@@ -337,24 +350,79 @@ osc gives a missing or extra edge against the periods of out.
      - 10.24
      - 10.25
      - 10.22
+   * - gain_db (dB)
+     - -0.03
+     - -0.10
+     - +0.01
    * - ratio
-     - 0.98677
-     - 0.98675
-     - 0.98675
+     - 0.98788
+     - 0.98785
+     - 0.98785
    * - q_osc
      - 19.0
      - 17.4
-     - 19.1
+     - 19.2
    * - amplitude (V peak)
      - 0.171
      - 0.137
      - 0.211
+   * - kick (mV)
+     - 4.8
+     - 3.3
+     - 6.6
+   * - isolation
+     - 8.9e-6
+     - 1.7e-5
+     - 8.6e-6
 
 Output and the ADC
 ------------------
 
 The rows hold with a static 5 pF load on out. The ADC's sampling capacitor instead connects
-for a track phase and arrives with the residue of its last conversion.
+for a track phase and arrives with the residue of its last conversion. Each arrival moves
+charge into out, which the OTA must return while the section's own response rings on at its
+centre frequency.
+
+The ADC's capacitor must be reset to signal ground (vdd/3, from the ADC's own reference) before
+each track phase, and the track phase must last at least 102 ns with switches of 200 Ohm or
+less. A capacitor that arrives discharged is not supported, since the charge it draws at every
+conversion distorts the section's output beyond -50 dBc at ss_cold even with a 900 ns track
+phase.
+
+.. list-table:: THD of the held samples, 400 mVpp at the output, 5 pF and 200 Ohm switches
+   :header-rows: 1
+
+   * - Corner
+     - Static 5 pF
+     - Shortest track, reset to vdd/3
+     - Shortest track, discharged
+     - Discharged, 900 ns track
+   * - tt
+     - -76.3 dBc
+     - 75 ns
+     - 185 ns
+     - -50.9 dBc
+   * - ss_cold
+     - -81.2 dBc
+     - 102 ns
+     - not reached
+     - -45.0 dBc
+   * - ff_hot
+     - -74.8 dBc
+     - 75 ns
+     - 157 ns
+     - -54.4 dBc
+
+The figures come from ``make sampler`` on the extracted core at commit 92657ab. The bench
+converts at about 960 kS/s, 48 conversions over 5 periods of the centre frequency at the best
+code, and computes THD from the held samples up to the ninth harmonic. Each conversion tracks
+from its start, holds, and then resets the capacitor to the arrival level through a second
+switch. The ADC's switches are ideal switches of 200 Ohm with 1 ns edges, since they lie
+outside the IP. The search halves the track phase between 20 ns and 900 ns against
+-50 dBc and assumes that THD improves with a longer track phase. At ff_hot the held THD with the
+reset to vdd/3 was -61.2 dBc at 130 ns and -63.7 dBc at 75 ns, so that assumption holds only
+roughly. The discharged case at tt met -50 dBc by less than 1 dB at every track phase from
+185 ns to 900 ns.
 
 Layout
 ------

@@ -405,6 +405,124 @@ on a machine of 24 GB. One run holds all 256 ac analyses of the sweep, and with 
 blocks every analysis kept the vector of every node. The sweeps now save only ``v(out)`` and
 ``v(src)``, which the gain needs, and the same sweep at ff_hot then stayed near 55 MB.
 
+Fitting the model
+-----------------
+
+The model's parameters are fitted by the ``model`` bench from the extracted core at each
+corner. Five problems showed in its first runs.
+
+The input's reach during calibration was first read as the peak of an ac sweep with osc_en
+high. That sweep came out flat near f0, since ac linearises the section about its operating
+point, where the poles already lie in the right half plane, and shows no resonance to read. The
+bench now takes the ratio of out to the source at f0 alone and divides out the gain that the
+section's own resonance gives there (the gain times q_osc over Q). The fitted isolation is
+8.9e-6 at tt.
+
+With osc_en high at ss_cold the operating point did not converge by gmin or source stepping
+and ngspice fell back to a transient operating point. This moves only the isolation estimate
+above.
+
+The growth of the oscillation after the osc_en edge was first fitted about vcm over the whole
+transient. The OTA's offset holds out about 2 mV off vcm, so while the oscillation was small
+the crossings of vcm did not split it into half periods. The centre is now the mean of out over
+the fitted window. The growth also slows as the K switch saturates, so a fit to the end of
+the run gave too high a q_osc. The fit now starts two periods after the edge and uses only the
+peaks below half the largest one.
+
+The model's squarer compared out with vcm through a smooth step. A section at rest holds out
+exactly at vcm, so osc sat at mid-supply, between the logic levels of the bridge into the
+logic. The threshold now lies 5 mV above vcm (``v_offset``), as the upper trip point of the
+transistor comparator's hysteresis does, and osc rests low. The logic bench was rerun after this
+change with no failure and no unknown output.
+
+The ``.ci/run`` of commit 92657ab stopped the model bench at ss_cold in its run of the planted
+fault ``tests/faults/bias_k_copy.patch``. The fault lets the oscillation grow until the OTA clips, and ngspice gave up
+at 117 us on a time step too small, with the carrier run's steps allowed up to 100 ns. A corner
+that gives no value is an error of the row rather than a failure, so the fault was not counted
+as caught although rows cal at tt and ff_hot failed. The carrier run's step is now held to
+20 ns, and the faulted run at ss_cold then finished (cal_f0_error_pct +1.43% there, in a
+``signoff sim`` of the model bench alone on a patched copy). The finer step also moved the
+fitted ratio at tt from 0.98677 to 0.98788, closer to the 0.98763 of the ``osc`` bench. The
+chosen code and the row cal at tt did not change (code 89, +0.128%).
+
+Calibration on the transistors
+------------------------------
+
+``make calibrate`` at commit 92657ab ran ``rtl/wavrel_cal.sv`` in Icarus through d_cosim around
+the whole transistor circuit (extracted core), from power-up at each corner, with the 400 mVpp
+carrier and the equal 200 kHz tone at the input. The centre frequency at the chosen code was
+then read from an ac sweep of the same circuit. Every calibration finished without fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - chosen code
+     - best code
+     - centre frequency
+     - error
+     - time
+   * - tt
+     - 89
+     - 89
+     - 100.16 kHz
+     - +0.156%
+     - 2779 us
+   * - ss_cold
+     - 12
+     - 12
+     - 99.89 kHz
+     - -0.106%
+     - 3009 us
+   * - ff_hot
+     - 232
+     - 233
+     - 100.16 kHz
+     - +0.162%
+     - 2712 us
+
+At ff_hot the neighbour check kept 232 over 233, which the ac sweep places 0.04% nearer
+100 kHz. The bench reads 1294 and 1297 clocks over 16 periods at those codes from the recorded
+osc edges, against the target of 1296. The logic's own counts also carry the synchroniser's
+quantisation of one clock at each end, which is enough to tie the two codes, and a tie keeps
+the centre code. The counts of the trials follow the codes
+monotonically at every corner. The three runs took 100 minutes of wall time side by side on a
+machine that was running CI as well.
+
+Output into the ADC's sampling capacitor
+----------------------------------------
+
+``make sampler`` at commit 92657ab replaced the static 5 pF load with a switched 5 pF capacitor
+(200 Ohm ideal switches, about 960 kS/s) and searched the shortest track phase that keeps THD
+of the held samples within -50 dBc, for a capacitor reset to vdd/3 before each track phase and
+for one reset to ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - static
+     - reset to vdd/3
+     - reset to ground
+   * - tt
+     - -76.3 dBc
+     - 75 ns
+     - 185 ns (-50.4 dBc), best -50.9 dBc at 900 ns
+   * - ss_cold
+     - -81.2 dBc
+     - 102 ns
+     - missed, -45.0 dBc at 900 ns
+   * - ff_hot
+     - -74.8 dBc
+     - 75 ns
+     - 157 ns, best -54.4 dBc at 900 ns
+
+The discharged capacitor misses at ss_cold and meets the limit at tt by under 1 dB. Every
+conversion draws about 1.8 pC from out, which the section's feedback network passes on as a
+disturbance that depends on the signal. The miss is worst at ss_cold, where the OTA is
+slowest. No change was made to the section. The datasheet
+requires the ADC to reset its capacitor to vdd/3, with a track phase of at least 102 ns.
+
 Bench run times at tt
 ---------------------
 
@@ -443,3 +561,15 @@ minutes) in a clean clone of commit 8cae89f beside a copy of the shared document
 HOME, of which the ``spec`` check of ``signoff/wavrel.toml`` took 1677 s and the three drawn
 blocks' configurations under a minute together. In a clean clone of the same commit with
 nothing beside it, where the lock check has nothing to compare, it took 1514 s (25 minutes).
+
+With the model, the logic, the flow and their two planted faults added, ``.ci/run`` took
+3508 s (58 minutes) in a clean clone of commit a675dc2 beside a copy of the shared documents
+with an empty HOME, against the aim of 30 minutes. The ``spec`` check of
+``signoff/wavrel.toml`` took 2163 s and its ``faults`` check 1310 s. The longest runs of the
+``spec`` check were the 256-code trim sweeps at tt and ss_cold (13 and 24 minutes, side
+by side with every other bench), and the ``faults`` check is led by the three model benches of
+``tests/faults/bias_k_copy.patch``, whose carrier runs with 20 ns steps took up to 10 minutes
+each. The first run of the same design (commit 92657ab), on a machine that also ran ``make
+calibrate`` and ``make sampler``, stopped the trim sweep at ss_cold at its 30-minute time-out,
+and the next, with the time-out set to 15 minutes by mistake, stopped both sweeps at tt and
+ss_cold. The trim bench now has 60 minutes.

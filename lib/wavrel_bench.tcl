@@ -7,7 +7,7 @@ namespace eval wavrel::bench {
     variable target 100e3
     variable nominal_code 89
     variable runs 0
-    namespace export setting vdd dir figure deck run bits pins ramp_pins alter_pins dut frame sweeps centre fine best_code slurp derive injected crossing_figures control_head
+    namespace export setting vdd dir figure deck run bits pins ramp_pins alter_pins dut frame sweeps centre fine best_code best_response slurp derive injected crossing_figures control_head
 }
 
 proc wavrel::bench::setting {name} {
@@ -228,6 +228,16 @@ proc wavrel::bench::best_code {{q 2}} {
 
 proc wavrel::bench::centre_of {q code} {
     return [centre $code $q]
+}
+
+# the best code and its fine response, printed as best_code and f0_khz
+proc wavrel::bench::best_response {} {
+    set best [best_code]
+    set code [dict get $best code]
+    lassign [fine fine [list [list $code 2 [dict get $best freq]]]] response
+    figure best_code $code
+    figure f0_khz [expr {[dict get $response peak_freq] / 1e3}]
+    return [list $code $response]
 }
 
 proc wavrel::bench::slurp {path} {

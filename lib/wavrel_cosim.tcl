@@ -344,29 +344,17 @@ proc wavrel::cosim::Final {record name} {
     return $value
 }
 
-# times where a signal goes from 0 to 1
-proc wavrel::cosim::Rises {record name} {
-    set rises {}
+# times where a signal goes from 0 to 1, or from 1 to 0 with to = 0
+proc wavrel::cosim::Edges {record name {to 1}} {
+    set edges {}
     set last ""
     foreach {time value} [Changes $record $name] {
-        if {$value eq "1" && $last eq "0"} {
-            lappend rises $time
+        if {$value eq $to && $last eq [expr {1 - $to}]} {
+            lappend edges $time
         }
         set last $value
     }
-    return $rises
-}
-
-proc wavrel::cosim::Falls {record name} {
-    set falls {}
-    set last ""
-    foreach {time value} [Changes $record $name] {
-        if {$value eq "0" && $last eq "1"} {
-            lappend falls $time
-        }
-        set last $value
-    }
-    return $falls
+    return $edges
 }
 
 # trim code after every change of a bit, as a flat list of time and code ("" while a bit is unknown)
@@ -430,11 +418,11 @@ proc wavrel::cosim::summary {record clock} {
         dict set result $name [Final $record ${name}_d]
     }
 
-    set starts [Rises $record start_d]
+    set starts [Edges $record start_d]
     if {![llength $starts]} {
         error "wavrel: no rising edge of start in the record"
     }
-    set dones [Rises $record done_d]
+    set dones [Edges $record done_d]
     set done_at [lindex $dones end]
     set start_at [lindex $starts end]
     if {$done_at ne ""} {
@@ -448,7 +436,7 @@ proc wavrel::cosim::summary {record clock} {
     dict set result done_us [expr {$done_at eq "" ? "" : $done_at * 1e6}]
     dict set result elapsed_us [expr {$done_at eq "" ? "" : ($done_at - $start_at) * 1e6}]
     dict set result done_rises [llength $dones]
-    set enables [Rises $record osc_en_d]
+    set enables [Edges $record osc_en_d]
     dict set result runs [llength $enables]
 
     # trials of the run that started last
@@ -456,7 +444,7 @@ proc wavrel::cosim::summary {record clock} {
     set from [lindex $enables end]
     if {$from ne ""} {
         set to [dict get $record end]
-        foreach time [Falls $record osc_en_d] {
+        foreach time [Edges $record osc_en_d 0] {
             if {$time > $from} {
                 set to $time
                 break
@@ -469,7 +457,7 @@ proc wavrel::cosim::summary {record clock} {
             }
         }
         lappend bounds $to
-        set edges [Rises $record osc_d]
+        set edges [Edges $record osc_d]
         for {set index 0} {$index < [llength $bounds] - 1} {incr index} {
             set begin [lindex $bounds $index]
             set end [lindex $bounds $index+1]

@@ -50,7 +50,7 @@ foreach code [list 0 $best 128 255] {
     lappend plots "'$path' using (\$1/1e3):2 with lines lw 2 title 'code $code'"
 }
 gnuplot [join [list \
-    "set terminal pngcairo size 640,400 font ',10'" \
+    "set terminal pngcairo size 640,400 font ',10' noenhanced" \
     "set output '[file join $images response.png]'" \
     "set logscale x" \
     "set xlabel 'frequency (kHz)'" \
@@ -72,7 +72,7 @@ foreach corner {tt ss_cold ff_hot} {
     lappend plots "'$path' using 1:2 with lines lw 2 title '$corner'"
 }
 gnuplot [join [list \
-    "set terminal pngcairo size 640,400 font ',10'" \
+    "set terminal pngcairo size 640,400 font ',10' noenhanced" \
     "set output '[file join $images centre_code.png]'" \
     "set xlabel 'trim code'" \
     "set ylabel 'centre frequency (kHz)'" \
@@ -87,15 +87,22 @@ set times [wavrel::scale $data]
 set rows [lmap t $times v [wavrel::column $data v(out)] {list [expr {$t * 1e6}] $v}]
 set oscillation [write_data oscillation.dat $rows]
 set record [wavrel::cosim::read_vcd [need [file join $spec model tt cal.vcd]]]
+# the code set at reset holds from the release until the first change
 set rows {}
+set held ""
 foreach {time code} [wavrel::cosim::Codes $record] {
-    if {$time >= $wavrel::cosim::release} {
+    if {$time < $wavrel::cosim::release} {
+        set held $code
+    } else {
+        if {$held ne "" && ![llength $rows]} {
+            lappend rows [list [expr {$wavrel::cosim::release * 1e6}] $held]
+        }
         lappend rows [list [expr {$time * 1e6}] $code]
     }
 }
 set search [write_data search.dat $rows]
 gnuplot [join [list \
-    "set terminal pngcairo size 640,560 font ',10'" \
+    "set terminal pngcairo size 640,560 font ',10' noenhanced" \
     "set output '[file join $images calibration.png]'" \
     "set multiplot layout 2,1" \
     "set grid" \

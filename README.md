@@ -41,15 +41,14 @@ sg13_lv transistors at 1.2 V with the kit's rhigh, rppd and cap_cmim devices.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 8cae89f in a clean clone beside a copy of
-the shared documents, with an empty HOME (`build/signoff/wavrel/spec/values.csv` of that run).
-The OTA, the section's resistors and the main capacitors were simulated from the netlists
-extracted from their layouts, with their wiring capacitance ("extracted core" below). The bias,
-signal ground, squarer and trim array are still schematic, with estimated wire loads, so
-`signoff` labels every row "met on the schematic". The verdict of that run was SIGNOFF OPEN:
-every transistor row was met, and the rows of the model and the calibration logic, which are
-not built yet, stand in `signoff/pending`. The three drawn blocks each passed DRC, LVS and
-their own row with SIGNOFF PASS in the same run.
+The figures below come from the `.ci/run` of commit a675dc2 in a clean clone beside a copy of
+the shared documents, with an empty HOME (`build/signoff/wavrel/spec/values.csv` and the
+benches' logs of that run). The OTA, the section's resistors and the main capacitors were
+simulated from the netlists extracted from their layouts, with their wiring capacitance
+("extracted core" below). The bias, signal ground, squarer and trim array are still schematic,
+with estimated wire loads, so `signoff` labels every row "met on the schematic". The model's
+rows come from the Verilog-A model with the parameters that the `model` bench fitted from the
+extracted core at the same corner, and the logic's rows from `rtl/wavrel_cal.sv`.
 
 | row | limit | view | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -67,6 +66,26 @@ their own row with SIGNOFF PASS in the same run.
 | calibration oscillation regular, code 128 | at most 1000 us | extracted core | 304 us | 268 us | 97 us |
 | ratio of oscillation to centre frequency | 0.9878 within 0.15% (project row) | extracted core | 0.98763 | 0.98760 | 0.98760 |
 | centre frequency at the nominal code 89, untrimmed | printed | extracted core | +0.16% | -36.92% | +67.77% |
+| model against transistors, same code | within 1% | model | -0.028% | +0.001% | +0.003% |
+| centre frequency error at the code the logic chooses | within 1.5% | model | +0.128% (89) | -0.105% (12) | +0.165% (232) |
+| failures of the logic bench around the model | 0 | logic | 0 | | |
+| unknown outputs after reset, Icarus | 0 | logic | 0 | | |
+| routing violations of wavrel_cal | 0 | stock flow | 0 | | |
+| worst setup slack, slow and fast, 5% derate | at least 0 | OpenSTA | 98.363 ns (slow) | | |
+| worst hold slack, slow and fast, 5% derate | at least 0 | OpenSTA | 0.189 ns (fast) | | |
+
+The verdict of that run was SIGNOFF PASS for `signoff/wavrel.toml` and for each of the three
+drawn blocks' configurations, and `signoff/pending` holds no row. Both planted faults of the
+model and the logic were caught, together with those of the OTA's and the capacitors' layouts.
+The routed `wavrel_cal` has 1004 cells in 14740 um2 at 38% utilization.
+
+Outside CI, `make calibrate` at commit 92657ab ran the logic around the transistor circuit
+from power-up with the carrier at the input. It chose codes 89, 12 and 232 at tt, ss_cold and
+ff_hot, centre frequencies 0.156% high, 0.106% low and 0.162% high, in 2.7 to 3.0 ms. `make
+sampler` at the same commit found that the output drives the ADC's switched 5 pF capacitor
+within -50 dBc THD with a track phase of at least 102 ns when the capacitor is reset to vdd/3,
+and misses at ss_cold (-45.0 dBc at 900 ns) when it arrives discharged. Both are in
+`doc/design_notes.rst`.
 
 With 16 mismatch samples at tt the centre frequency error stayed within -0.20% and +0.24%, Q
 within 9.61 and 10.71, and the gain within -0.48 dB and +0.37 dB (extracted core). The largest
@@ -97,28 +116,45 @@ inn plates.
 
 ## Use
 
-`make` regenerates the trim array's netlist and runs every bench at the typical corner, without
-mismatch, then prints the table of results. `make layout` runs the three layout scripts and
-writes `build/gds/`, and `make rules` measures latch-up rule LU.b and the wide-metal spacing
-rules on those layouts with `layout/rules.py`. `make test` checks the generated netlist, runs
-the unit tests (`tclsh tests/all.tcl` for the measurement code and `tests/test_rules.py` for
-the rule check), builds the layouts, runs the rule check, runs `signoff run` whole on each
-configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` calls `make test`.
+`make` regenerates the trim array's netlist, compiles the section's Verilog-A model with
+OpenVAF into `build/model/`, and runs every bench at the typical corner, without mismatch,
+then prints the table of results. `make layout` runs the three layout scripts and writes
+`build/gds/`, and `make rules` measures latch-up rule LU.b and the wide-metal spacing rules on
+those layouts with `layout/rules.py`. `make test` checks the generated netlist, runs the unit
+tests (`tclsh tests/all.tcl` for the measurement, model fit, co-simulation and flow report
+code, and `tests/test_rules.py` for the rule check), compiles the model, builds the layouts,
+runs the rule check, runs `signoff run` whole on each configuration in `signoff/`, and prints
+`signoff/pending`. `.ci/run` calls `make test`.
 
-Three targets run outside CI. `make osc` runs the calibration oscillation through the squarer
+The calibration logic is `rtl/wavrel_cal.sv`. The `logic` bench runs it around the model in
+ngspice through d_cosim with Icarus, and its reset test in Icarus alone. The `flow` bench runs
+the kit's stock OpenROAD flow on it with `flow/run.tcl` and times the routed design with
+OpenSTA at the slow and fast corners (`flow/sta.tcl`).
+
+Five targets run outside CI. `make osc` runs the calibration oscillation through the squarer
 at one corner (`CORNER=ss_cold`). `make crossings` runs the benches at the corners' crossings
-of `corners/crossings.toml`. `make plots` writes the layout images in `doc/img/`.
+of `corners/crossings.toml`. `make calibrate` runs the calibration logic around the transistor
+circuit from power-up at tt, ss_cold and ff_hot, and `make sampler` drives the ADC's switched
+sampling capacitor from the output at the same corners. `make plots` writes the layout images
+and `make curves` the datasheet's curves in `doc/img/`, the latter from the last `signoff run`
+of `signoff/wavrel.toml`.
 
 The project needs the `signoff` command, which is the project's sign-off tool and is not part
-of this repository, together with ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under
-`PDK_ROOT` with its KLayout PCells, Magic and netgen as `signoff` uses them, a Python with the
-`klayout` module named by `PYTHON_EXE`, Tcl 8.6 with tcltest, and make. The last line of
-`signoff run` is the verdict, and only SIGNOFF PASS is signed off. Until then every row, cell
-and planted fault that is not built or not met stands in `signoff/pending` with its reason.
+of this repository, together with ngspice 45 with the kit's OSDI models and its d_cosim bridge
+to Icarus (`ivlng`), OpenVAF, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT` with its
+KLayout PCells, OpenROAD with OpenSTA, Yosys and the OpenROAD flow scripts under `FLOW_HOME`
+with the ihp-sg13g2 platform, Magic and netgen as `signoff` uses them, a Python with the
+`klayout` module named by `PYTHON_EXE`, Tcl 8.6 with tcltest, and make. `make curves` also
+needs gnuplot. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
+off. Until then every row, cell and planted fault that is not built or not met stands in
+`signoff/pending` with its reason.
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan, with the failing cases and their fixes.
-- doc/design_notes.rst: failures met while the circuits and layouts were brought up, the
-  drawn blocks, the crossings of the corners and bench run times.
+- doc/datasheet.rst: the datasheet, with the pins, the calibration sequence, the logic's ports,
+  the electrical characteristics and the main curves.
+- doc/design_notes.rst: failures met while the circuits, layouts and model were brought up,
+  the drawn blocks, the crossings of the corners, the calibration on the transistors, the
+  output into the ADC's sampling capacitor and bench run times.
 - doc/attempts/: the recorded design attempts at a figure that was missed.
