@@ -573,3 +573,7 @@ each. The first run of the same design (commit 92657ab), on a machine that also 
 calibrate`` and ``make sampler``, stopped the trim sweep at ss_cold at its 30-minute time-out,
 and the next, with the time-out set to 15 minutes by mistake, stopped both sweeps at tt and
 ss_cold. The trim bench now has 60 minutes.
+
+In a clean clone of commit 18b7efc with nothing beside it, with an empty HOME, ``.ci/run`` took
+3154 s (53 minutes), of which the ``spec`` check took 1965 s and the ``faults`` check 1156 s.
+Its figures were the same as those of the run of commit a675dc2.

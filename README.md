@@ -78,6 +78,8 @@ The verdict of that run was SIGNOFF PASS for `signoff/wavrel.toml` and for each 
 drawn blocks' configurations, and `signoff/pending` holds no row. Both planted faults of the
 model and the logic were caught, together with those of the OTA's and the capacitors' layouts.
 The routed `wavrel_cal` has 1004 cells in 14740 um2 at 38% utilization.
+That run took 58 minutes. A clean clone of commit 18b7efc with nothing beside it passed as
+well in 53 minutes, with the same figures.
 
 Outside CI, `make calibrate` at commit 92657ab ran the logic around the transistor circuit
 from power-up with the carrier at the input. It chose codes 89, 12 and 232 at tt, ss_cold and
