@@ -133,7 +133,7 @@ ngspice through d_cosim with Icarus, and its reset test in Icarus alone. The `fl
 the kit's stock OpenROAD flow on it with `flow/run.tcl` and times the routed design with
 OpenSTA at the slow and fast corners (`flow/sta.tcl`).
 
-Five targets run outside CI. `make osc` runs the calibration oscillation through the squarer
+Six targets run outside CI. `make osc` runs the calibration oscillation through the squarer
 at one corner (`CORNER=ss_cold`). `make crossings` runs the benches at the corners' crossings
 of `corners/crossings.toml`. `make calibrate` runs the calibration logic around the transistor
 circuit from power-up at tt, ss_cold and ff_hot, and `make sampler` drives the ADC's switched
