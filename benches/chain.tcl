@@ -28,9 +28,9 @@ proc chain::main {} {
         [ramp_pins $code] \
         "eosc_en osc_en 0 vdd 0 0" \
         [control_head] \
-        "save v(out) v(xdut.vcm)" \
+        "save v(out) v(xdut.vcm_core)" \
         [format "tran %.4g %.6g 0 %.4g uic" $step $stop $step] \
-        "wrdata chain_out.txt v(out) v(xdut.vcm)" \
+        "wrdata chain_out.txt v(out) v(xdut.vcm_core)" \
         ".endc"] \n]
     run chain $body
 
@@ -40,7 +40,7 @@ proc chain::main {} {
     set from [expr {$stop - $window * $period}]
     set wanted [wavrel::lockin $times $out $carrier $from $window]
     set unwanted [wavrel::lockin $times $out [expr {2 * $carrier}] $from [expr {2 * $window}]]
-    set vcm [wavrel::column $data v(xdut.vcm)]
+    set vcm [wavrel::column $data v(xdut.vcm_core)]
     figure best_code $code
     figure vcm_at_start_v [lindex $vcm [lsearch -sorted -real -bisect $times $start]]
     figure carrier_mvpp [expr {2e3 * [dict get $wanted amp]}]

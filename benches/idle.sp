@@ -20,7 +20,7 @@ eq1 q1 0 vdd 0 1
 eq0 q0 0 vdd 0 0
 eosc_en osc_en 0 vdd 0 0
 
-xdut vdd 0 in out trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc wavrel
+xdut vdd 0 in out vcm trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc wavrel
 
 .tran 100n 200u uic
 .meas tran idd_avg avg i(vsup) from=150u to=200u

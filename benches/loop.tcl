@@ -18,7 +18,7 @@ proc loop::gain {code} {
         "vsrc src 0 dc {vdd/3}" \
         "rsrc src in 1k" \
         "cadc out 0 5p" \
-        "xdut vdd 0 in out trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc ota_out wavrel_probe" \
+        "xdut vdd 0 in out vcm trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc ota_out wavrel_probe" \
         "vprobe out ota_out dc 0 ac {vac}" \
         "iprobe 0 ota_out dc 0 ac {iac}" \
         [pins $code] \

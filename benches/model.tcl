@@ -98,15 +98,15 @@ proc model::oscillation {code f0} {
         [dut] \
         [stepped_pins $code $enable] \
         [control_head] \
-        "save v(out) v(osc) v(xdut.vcm)" \
+        "save v(out) v(osc) v(xdut.vcm_core)" \
         [format "tran 50n %g 0 20n" $stop] \
-        "wrdata carrier.txt v(out) v(osc) v(xdut.vcm)" \
+        "wrdata carrier.txt v(out) v(osc) v(xdut.vcm_core)" \
         ".endc"] \n]
 
     set data [wavrel::read_wrdata [file join [dir] carrier.txt]]
     set times [wavrel::scale $data]
     set out [wavrel::column $data v(out)]
-    set vcm [lindex [wavrel::column $data v(xdut.vcm)] end]
+    set vcm [lindex [wavrel::column $data v(xdut.vcm_core)] end]
     set osc [wavrel::column $data v(osc)]
     set edges [wavrel::edges $times $osc [expr {$vdd / 2.0}] rise $from]
     set periods [expr {[llength $edges] - 1}]

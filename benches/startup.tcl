@@ -20,16 +20,16 @@ proc startup::main {} {
         [ramp_pins $code] \
         "eosc_en osc_en 0 vdd 0 0" \
         [control_head] \
-        "save v(out) v(xdut.vcm) v(xdut.ibias_ota) v(xdut.ibias_vcm) v(xdut.ibias_sq)" \
+        "save v(out) v(xdut.vcm_core) v(xdut.ibias_ota) v(xdut.ibias_vcm) v(xdut.ibias_sq)" \
         [format "tran %.4g %.6g 0 200n uic" $step $stop] \
-        "wrdata startup_out.txt v(xdut.vcm) v(xdut.ibias_ota) v(xdut.ibias_vcm) v(xdut.ibias_sq) v(out)" \
+        "wrdata startup_out.txt v(xdut.vcm_core) v(xdut.ibias_ota) v(xdut.ibias_vcm) v(xdut.ibias_sq) v(out)" \
         ".endc"] \n]
     run startup $body
 
     set data [wavrel::read_wrdata [file join [dir] startup_out.txt]]
     set times [wavrel::scale $data]
-    set vcm [wavrel::column $data v(xdut.vcm)]
-    set limits [list v(xdut.vcm) [expr {0.01 * [lindex $vcm end]}] 1 \
+    set vcm [wavrel::column $data v(xdut.vcm_core)]
+    set limits [list v(xdut.vcm_core) [expr {0.01 * [lindex $vcm end]}] 1 \
         v(xdut.ibias_ota) 0.005 1 v(xdut.ibias_vcm) 0.005 1 v(xdut.ibias_sq) 0.005 1 v(out) 0.01 0]
     set times_us {}
     foreach {node tolerance judged} $limits {

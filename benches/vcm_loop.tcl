@@ -11,7 +11,7 @@ proc vcm_loop::main {} {
     set code $::wavrel::bench::nominal_code
     set buffer [derive [slurp [setting NETLIST]] wavrel_vcm wavrel_vcm_probe xinminus vcm vcm_sense]
     set top [derive [slurp $root/spice/wavrel.spice] wavrel wavrel_vprobe xvcm "" vcm_sense wavrel_vcm wavrel_vcm_probe]
-    set probe "vprobe vcm_sense vcm dc 0 ac {vac}\niprobe 0 vcm dc 0 ac {iac}\n.ends wavrel_vprobe"
+    set probe "vprobe vcm_sense vcm_core dc 0 ac {vac}\niprobe 0 vcm_core dc 0 ac {iac}\n.ends wavrel_vprobe"
     set top [string map [list ".ends wavrel_vprobe" $probe] $top]
     set body [join [list \
         $buffer \
@@ -21,11 +21,12 @@ proc vcm_loop::main {} {
         "vsrc src 0 dc {vdd/3}" \
         "rsrc src in 1k" \
         "cadc out 0 5p" \
-        "xdut vdd 0 in out trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc vcm_sense wavrel_vprobe" \
+        "cpin vcm 0 20p" \
+        "xdut vdd 0 in out vcm trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc vcm_sense wavrel_vprobe" \
         [pins $code] \
         [control_head] \
         "ac dec 40 1k 300meg" \
-        "let tv = -v(xdut.vcm)/v(vcm_sense)" \
+        "let tv = -v(xdut.vcm_core)/v(vcm_sense)" \
         "wrdata voltage.txt tv" \
         "alterparam vac=0" \
         "alterparam iac=1" \
@@ -35,7 +36,7 @@ proc vcm_loop::main {} {
         "let ti = (1 - load)/load" \
         "wrdata current.txt ti" \
         "ac lin 3 99k 101k" \
-        "let zout = v(xdut.vcm)" \
+        "let zout = v(xdut.vcm_core)" \
         "wrdata zout.txt zout" \
         ".endc"] \n]
     run vcm_loop $body

@@ -150,7 +150,7 @@ proc wavrel::bench::alter_pins {code q} {
 }
 
 proc wavrel::bench::dut {} {
-    return "xdut vdd 0 in out trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc wavrel"
+    return "xdut vdd 0 in out vcm trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc wavrel"
 }
 
 # 1 kohm source, 5 pF adc load
