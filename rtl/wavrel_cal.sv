@@ -20,6 +20,7 @@ module wavrel_cal #(
     localparam logic [13:0] FIRST_SETTLE  = 14'd4096;
     localparam logic [13:0] SETTLE        = 14'd512;
     localparam logic [13:0] TIMEOUT       = 14'd8192;
+    localparam logic [13:0] FIRST_TIMEOUT = 14'd8192;
     localparam logic [3:0]  LAST_PERIOD   = 4'd15;
     localparam logic [13:0] TARGET_COUNT  = 14'(TARGET);
     localparam logic [13:0] NO_ERROR      = 14'h3fff;
@@ -201,7 +202,7 @@ module wavrel_cal #(
 
             // time-out, counted from the start of each trial
             if ((state == WAIT || state == ARM || state == COUNT) && !complete
-                    && timer == TIMEOUT - 14'd1) begin
+                    && timer == (first ? FIRST_TIMEOUT : TIMEOUT) - 14'd1) begin
                 state  <= IDLE;
                 trim   <= POWER_ON_CODE;
                 osc_en <= 1'b0;
