@@ -5,7 +5,6 @@ namespace eval chain {
     namespace import ::wavrel::bench::*
 }
 
-# whole circuit from power-up at the best code: 100 kHz carrier against an equal 200 kHz tone
 proc chain::main {} {
     set code [dict get [best_code] code]
     set carrier 100e3
@@ -28,9 +27,9 @@ proc chain::main {} {
         [ramp_pins $code] \
         "eosc_en osc_en 0 vdd 0 0" \
         [control_head] \
-        "save v(out) v(xdut.vcm_core)" \
+        "save v(out) v(src) v(xdut.vcm_core)" \
         [format "tran %.4g %.6g 0 %.4g uic" $step $stop $step] \
-        "wrdata chain_out.txt v(out) v(xdut.vcm_core)" \
+        "wrdata chain_out.txt v(out) v(src) v(xdut.vcm_core)" \
         ".endc"] \n]
     run chain $body
 
@@ -40,12 +39,19 @@ proc chain::main {} {
     set from [expr {$stop - $window * $period}]
     set wanted [wavrel::lockin $times $out $carrier $from $window]
     set unwanted [wavrel::lockin $times $out [expr {2 * $carrier}] $from [expr {2 * $window}]]
+
+    # the carrier against the input as well, since an oscillating section can outweigh the tone
+    # at the output while it ignores its input
+    set input [wavrel::lockin $times [wavrel::column $data v(src)] $carrier $from $window]
     set vcm [wavrel::column $data v(xdut.vcm_core)]
     figure best_code $code
     figure vcm_at_start_v [lindex $vcm [lsearch -sorted -real -bisect $times $start]]
     figure carrier_mvpp [expr {2e3 * [dict get $wanted amp]}]
     figure tone_mvpp [expr {2e3 * [dict get $unwanted amp]}]
     figure select_db [expr {20.0 * log10([dict get $wanted amp] / [dict get $unwanted amp])}]
+    figure carrier_gain_db [expr {20.0 * log10([dict get $wanted amp] / [dict get $input amp])}]
+    set phase [expr {[dict get $wanted phase_deg] - [dict get $input phase_deg]}]
+    figure carrier_phase_deg [expr {fmod($phase + 540.0, 360.0) - 180.0}]
 }
 
 wavrel::bench::main chain::main

@@ -38,7 +38,7 @@ proc sampler::circuit {source load} {
     return [join $lines \n]
 }
 
-# track from the start of each conversion, then hold, reset to the arrival level and hold again
+# track from the start of each conversion, then hold, reset to the arrival level or the vcm pin and hold again
 proc sampler::switched {period track arrival} {
     variable capacitance
     variable on_resistance
@@ -64,11 +64,11 @@ proc sampler::switched {period track arrival} {
                 [expr {$start + $track - $edge / 2.0}] $edge $edge [expr {$period - $track - $edge}] $period] \
             [format "vreset reset 0 pulse(0 1 %.12g %g %g %.12g %.12g)" \
                 [expr {$start + $track + $gap - $reset_edge / 2.0}] $reset_edge $reset_edge $reset_width $period] \
-            "varrive arrive 0 dc $arrival"
+            {*}[expr {$arrival eq "pin" ? {} : [list "varrive arrive 0 dc $arrival"]}]
     }
     lappend lines \
         "strack out hold track 0 adcswitch" \
-        "sreset hold arrive reset 0 adcswitch" \
+        "sreset hold [expr {$arrival eq "pin" ? "vcm" : "arrive"}] reset 0 adcswitch" \
         "chold hold 0 $capacitance" \
         ".model adcswitch sw vt=0.5 vh=-0.25 ron=$on_resistance roff=1e12"
     return [join $lines \n]
@@ -134,7 +134,7 @@ proc sampler::main {} {
     figure thd_static_dbc [dict get $static thd_dbc]
     figure held_static_vpp [expr {2.0 * [dict get $static fundamental]}]
 
-    foreach {name arrival} {vcm {{vdd/3}} zero 0} {
+    foreach {name arrival} {vcm {{vdd/3}} pin pin zero 0} {
         set search [wavrel::shortest_passing \
             [list sampler::attempt $name $arrival $code $amplitude $freq $period] \
             $shortest $longest $steps $limit]

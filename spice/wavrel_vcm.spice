@@ -11,18 +11,26 @@ xdivtop2 div1 tap vss rhigh w=0.5u l=135u b=0 $ divider unit
 xdivbot tap vss vss rhigh w=0.5u l=135u b=0 $ divider unit
 
 * filter
-xfilt1 tap f1 vss rhigh w=0.5u l=270u b=0 $ 875k unit, six with 11 pF put the pole near 2.5 kHz
-xfilt2 f1 f2 vss rhigh w=0.5u l=270u b=0 $ filter unit
-xfilt3 f2 f3 vss rhigh w=0.5u l=270u b=0 $ filter unit
-xfilt4 f3 f4 vss rhigh w=0.5u l=270u b=0 $ filter unit
-xfilt5 f4 f5 vss rhigh w=0.5u l=270u b=0 $ filter unit
-xfilt6 f5 ref vss rhigh w=0.5u l=270u b=0 $ filter unit
+xfilt1 tap f1 vss rhigh w=0.5u l=90u b=0 $ 292k unit, six with 34 pF put the pole near 2.7 kHz
+xfilt2 f1 f2 vss rhigh w=0.5u l=90u b=0
+xfilt3 f2 f3 vss rhigh w=0.5u l=90u b=0
+xfilt4 f3 f4 vss rhigh w=0.5u l=90u b=0
+xfilt5 f4 f5 vss rhigh w=0.5u l=90u b=0
+xfilt6 f5 ref vss rhigh w=0.5u l=90u b=0
 
-* one third of the filter capacitance goes to vdd and two thirds to vss, so ref follows vdd/3
-* through a supply ramp instead of lagging by the 60 us filter time constant.
-xcapup ref vdd cap_cmim w=50u l=50u $ 3.8 pF unit, the split ratio sets vdd/3
-xcapdown1 ref vss cap_cmim w=50u l=50u $ 3.8 pF unit
-xcapdown2 ref vss cap_cmim w=50u l=50u $ 3.8 pF unit
+* a third of the filter capacitance goes to vdd and two thirds to vss, so ref follows vdd/3
+* through a supply ramp instead of lagging by the filter time constant. the filter is kept
+* below 2 Mohm because the simulator's 10 Gohm node shunts would otherwise pull ref down by
+* over 1% at ss_cold.
+xcapup1 ref vdd cap_cmim w=50u l=50u $ 3.8 pF unit, the split ratio sets vdd/3
+xcapup2 ref vdd cap_cmim w=50u l=50u
+xcapup3 ref vdd cap_cmim w=50u l=50u
+xcapdown1 ref vss cap_cmim w=50u l=50u
+xcapdown2 ref vss cap_cmim w=50u l=50u
+xcapdown3 ref vss cap_cmim w=50u l=50u
+xcapdown4 ref vss cap_cmim w=50u l=50u
+xcapdown5 ref vss cap_cmim w=50u l=50u
+xcapdown6 ref vss cap_cmim w=50u l=50u
 
 * power-up bypass
 * the input pair's gate charge lands on ref while the tail comes up (up to 8 mV), which the filter
