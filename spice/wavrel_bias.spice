@@ -7,7 +7,7 @@ xmp1 pg pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=
 xmp2 ng pg pdeg pdeg sg13_lv_pmos w=320u l=1u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u $ 4x xmp1, own well
 xr vdd pdeg vss rppd w=1u l=23u $ 6 kohm sets 10 uA at tt
 xmna pg ng vss vss sg13_lv_nmos w=10u l=8u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ long for low gds
-xmnb ng ng vss vss sg13_lv_nmos w=10u l=8u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ matches xmna
+xmnb ng ng vss vss sg13_lv_nmos w=10u l=8u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * output sinks
 xmo1 ibias_ota ng vss vss sg13_lv_nmos w=10u l=8u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 1x, 10 uA
