@@ -15,7 +15,7 @@ proc chain::main {} {
     set window 10
     set period [expr {1.0 / $carrier}]
     set stop [expr {$start + ($settle + $window) * $period}]
-    set step [expr {$period / 200.0}]
+    set step [expr {$period / 100.0}]
     set body [join [list \
         "vsup vdd 0 pwl(0 0 $ramp {vdd})" \
         "emid mid 0 vdd 0 0.333333" \
