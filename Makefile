@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 DRAWN := wavrel_ota wavrel_res wavrel_cmain
 
-.PHONY: all netlist check-netlist model layout rules plots characterise crossings test unit signoff pending osc calibrate sampler curves clean
+.PHONY: all netlist check-netlist model layout rules plots characterise crossings test unit signoff pending osc calibrate sweep sampler curves clean
 
 all: netlist model characterise
 
@@ -92,6 +92,18 @@ calibrate:
 	@status=0; for corner in tt ss_cold ff_hot; do \
 		cat build/calibrate/$$corner.log; \
 		[ "$$(cat build/calibrate/$$corner.status)" = 0 ] || { echo "calibrate: $$corner stopped"; status=1; }; \
+	done; exit $$status
+
+# every trim code at three corners side by side, outside ci
+sweep:
+	@mkdir -p build/sweep
+	@for corner in tt ss_cold ff_hot; do \
+		( $(SIGNOFF) sim corners/sweep.toml sweep --corner $$corner --samples 0 --out build/sweep/$$corner \
+			> build/sweep/$$corner.log 2>&1; echo $$? > build/sweep/$$corner.status ) & \
+	done; wait
+	@status=0; for corner in tt ss_cold ff_hot; do \
+		cat build/sweep/$$corner.log; \
+		[ "$$(cat build/sweep/$$corner.status)" = 0 ] || { echo "sweep: $$corner stopped"; status=1; }; \
 	done; exit $$status
 
 # the output's drive of the adc's switched sampling capacitor, outside ci

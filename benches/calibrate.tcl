@@ -23,6 +23,9 @@ proc calibrate::main {} {
     if {![dict get $result done]} {
         error "wavrel: the calibration logic did not finish within 4 ms"
     }
+    if {[dict get $result fail]} {
+        error "wavrel: the calibration logic ended with fail at code [dict get $result code]"
+    }
     figure cal_time_us [dict get $result elapsed_us]
 
     # the chosen code against the best one, in ac on the same transistors

@@ -8,7 +8,7 @@ namespace eval model {
     variable fit_codes {0 128 255}
     variable c_unit 143e-15
     variable enable 20e-6
-    variable settle 512e-6
+    variable step 20e-9
 }
 
 # the pins with osc_en stepped after the operating point
@@ -79,16 +79,15 @@ proc model::kick {code f0} {
 }
 
 # the calibration oscillation with a 400 mVpp carrier and an equal 200 kHz tone at the input;
-# edges are read only after the logic's settle wait, since the squarer can toggle on the kick
+# edges are read only after the logic's first settle wait, since the squarer can toggle on the kick
 # a section whose oscillation clips at the OTA's rails stopped ngspice on a time step too small
 # with steps of up to 100 ns, so they are held to 20 ns
 proc model::oscillation {code f0} {
     variable enable
-    variable settle
+    variable step
     set vdd [vdd]
-    set from [expr {$enable + $settle}]
-    set stop [expr {$from + 34.0 / $f0}]
-    run carrier [join [list \
+    set from [expr {$enable + [cal_constant FIRST_SETTLE] * $::wavrel::bench::clock}]
+    set body [join [list \
         "vsup vdd 0 dc {vdd}" \
         "emid mid 0 vdd 0 0.333333" \
         "vcarrier tone mid sin(0 0.2 100k)" \
@@ -96,24 +95,16 @@ proc model::oscillation {code f0} {
         "rsrc src in 1k" \
         "cadc out 0 5p" \
         [dut] \
-        [stepped_pins $code $enable] \
-        [control_head] \
-        "save v(out) v(osc) v(xdut.vcm_core)" \
-        [format "tran 50n %g 0 20n" $stop] \
-        "wrdata carrier.txt v(out) v(osc) v(xdut.vcm_core)" \
-        ".endc"] \n]
+        [stepped_pins $code $enable]] \n]
+    set data [oscillate carrier $body {v(out) v(osc) v(xdut.vcm_core)} $from [expr {1.0 / $f0}] \
+        [expr {$from + 200.0 / $f0}] $step]
 
-    set data [wavrel::read_wrdata [file join [dir] carrier.txt]]
     set times [wavrel::scale $data]
     set out [wavrel::column $data v(out)]
     set vcm [lindex [wavrel::column $data v(xdut.vcm_core)] end]
     set osc [wavrel::column $data v(osc)]
     set edges [wavrel::edges $times $osc [expr {$vdd / 2.0}] rise $from]
-    set periods [expr {[llength $edges] - 1}]
-    if {$periods < 16} {
-        error "wavrel: $periods osc periods after the settle wait, at least 16 are needed"
-    }
-    set freq [dict get [wavrel::oscillation $edges $periods 0.02] freq]
+    set freq [dict get [wavrel::oscillation $edges 16 0.02] freq]
     set check [wavrel::edge_check $times $out $vcm $osc [expr {$vdd / 2.0}] $from]
 
     set tail [lrange $out [lsearch -sorted -real -bisect $times $from] end]
@@ -167,25 +158,39 @@ proc model::model_centres {parameters codes} {
     return $result
 }
 
-proc model::main {} {
+# centre frequency against the code from the fit codes, checked at a code the fit did not use
+proc model::fit {} {
     variable fit_codes
     variable c_unit
-
-    # centre frequency against the code
     set fitted [response fit $fit_codes]
     set freqs [lmap code $fit_codes {dict get $fitted $code f0}]
     set line [wavrel::fit_centre $fit_codes $freqs $c_unit]
     figure fit_residual_pct [dict get $line residual_pct]
 
-    # a code near 100 kHz that the fit did not use
     set code [wavrel::code_for $line 100e3 1 254]
     if {$code in $fit_codes} {
         incr code -1
     }
     set check [dict get [response check [list $code]] $code]
-    set f0 [dict get $check f0]
     figure check_code $code
-    figure check_f0_khz [expr {$f0 / 1e3}]
+    figure check_f0_khz [expr {[dict get $check f0] / 1e3}]
+    return [list $line $code $check]
+}
+
+proc model::ac {} {
+    variable c_unit
+    lassign [fit] line code check
+    set parameters [dict create \
+        r_eff [dict get $line r_eff] c_fixed [dict get $line c_fixed] c_unit $c_unit \
+        q_mid [dict get $check q] gain_db [dict get $check gain_db]]
+    lassign [model_centres $parameters [list $code]] model_f0
+    figure f0_agree_pct [expr {100.0 * ($model_f0 / [dict get $check f0] - 1.0)}]
+}
+
+proc model::main {} {
+    variable c_unit
+    lassign [fit] line code check
+    set f0 [dict get $check f0]
 
     # calibration mode on the transistors
     set through [feedthrough $code $f0]
@@ -227,10 +232,17 @@ proc model::main {} {
     if {![dict get $result done]} {
         error "wavrel: the calibration logic did not finish around the model"
     }
+    if {[dict get $result fail]} {
+        error "wavrel: the calibration logic ended with fail at code $chosen"
+    }
     figure cal_time_us [dict get $result elapsed_us]
     lassign [model_centres $parameters [list $chosen]] cal_f0
     figure cal_f0_khz [expr {$cal_f0 / 1e3}]
     figure cal_f0_error_pct [expr {100.0 * ($cal_f0 / 100e3 - 1.0)}]
 }
 
-wavrel::bench::main model::main
+if {[lindex $argv 0] eq "ac"} {
+    wavrel::bench::main model::ac
+} else {
+    wavrel::bench::main model::main
+}

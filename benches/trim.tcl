@@ -5,63 +5,60 @@ namespace eval trim {
     namespace import ::wavrel::bench::*
 }
 
-# a mismatch sample needs only the rows at the best code, so the shared search stands in for the full sweep
-proc trim::sample {} {
+# the search must land with room for the calibration's neighbours and for drift
+proc trim::search {} {
     set best [best_code]
     set code [dict get $best code]
-    lassign [fine fine [list [list $code 2 [dict get $best freq]]]] main
-    set f0 [dict get $main peak_freq]
-    set target $::wavrel::bench::target
     figure best_code $code
+    if {$code < 8 || $code > 247} {
+        error "wavrel: the best code $code lies outside 8 to 247"
+    }
+    return $best
+}
+
+proc trim::centre_figures {main} {
+    set target $::wavrel::bench::target
+    set f0 [dict get $main peak_freq]
     figure f0_khz [expr {$f0 / 1e3}]
     figure f0_error_pct [expr {100.0 * ($f0 - $target) / $target}]
     figure q [dict get $main q]
     figure gain_db [dict get $main gain_db]
 }
 
+proc trim::sample {} {
+    set best [search]
+    lassign [fine fine [list [list [dict get $best code] 2 [dict get $best freq]]]] main
+    centre_figures $main
+}
+
 proc trim::main {} {
     set target $::wavrel::bench::target
     set nominal $::wavrel::bench::nominal_code
-
-    # every code, one run
-    set entries {}
-    for {set code 0} {$code < 256} {incr code} {
-        lappend entries [list $code 2 25e3 400e3 100]
-    }
-    set centres {}
-    set codes {}
-    foreach response [sweeps sweep $entries] entry $entries {
-        lassign $response freqs mags
-        set code [lindex $entry 0]
-        dict set centres $code [dict get [wavrel::peak $freqs $mags] freq]
-        lappend codes $code
-    }
-    set step [wavrel::largest_step $codes [dict values $centres]]
-
-    # best code by the shared search, on this sweep
-    set best [wavrel::best_code [list dict get $centres] $target 0 255]
+    set best [search]
     set code [dict get $best code]
 
+    # centres at the ends, mid code and the nominal code
+    set others [list 0 128 255 $nominal]
+    set centres {}
+    foreach response [sweeps wide [lmap other $others {list $other 2 25e3 400e3 100}]] other $others {
+        lassign $response freqs mags
+        dict set centres $other [dict get [wavrel::peak $freqs $mags] freq]
+    }
+
     # q and gain on fine sweeps
-    set entries [list [list $code 2 [dict get $centres $code]]]
+    set entries [list [list $code 2 [dict get $best freq]]]
     foreach other {0 128 255} {
         lappend entries [list $other 2 [dict get $centres $other]]
     }
     foreach q {0 1 3} {
-        lappend entries [list $code $q [dict get $centres $code]]
+        lappend entries [list $code $q [dict get $best freq]]
     }
     lassign [fine fine $entries] main at_0 at_128 at_255 q0 q1 q3
 
-    set f0 [dict get $main peak_freq]
-    figure best_code $code
-    figure f0_khz [expr {$f0 / 1e3}]
-    figure f0_error_pct [expr {100.0 * ($f0 - $target) / $target}]
-    figure q [dict get $main q]
-    figure gain_db [dict get $main gain_db]
-    figure step_pct [dict get $step step_pct]
-    figure step_code [dict get $step code]
-    figure f0_code0_khz [expr {[dict get $centres 0] / 1e3}]
-    figure f0_code255_khz [expr {[dict get $centres 255] / 1e3}]
+    centre_figures $main
+    foreach other $others {
+        figure f0_code${other}_khz [expr {[dict get $centres $other] / 1e3}]
+    }
     figure q_code0 [dict get $at_0 q]
     figure q_code128 [dict get $at_128 q]
     figure q_code255 [dict get $at_255 q]

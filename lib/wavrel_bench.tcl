@@ -7,7 +7,8 @@ namespace eval wavrel::bench {
     variable target 100e3
     variable nominal_code 89
     variable runs 0
-    namespace export setting vdd dir figure deck run bits pins ramp_pins alter_pins dut frame sweeps centre fine best_code best_response slurp derive injected crossing_figures control_head
+    variable clock 125e-9
+    namespace export setting vdd dir figure deck run bits pins ramp_pins alter_pins dut frame sweeps centre fine best_code best_response slurp derive injected crossing_figures control_head cal_constant oscillate
 }
 
 proc wavrel::bench::setting {name} {
@@ -54,12 +55,15 @@ proc wavrel::bench::ngspice {path {fallback 0}} {
     incr runs
     set log [file rootname $path].log
     set status [catch {exec ngspice -b [file tail $path] < /dev/null > $log 2>@1} message]
-    set file [open $log]
-    set text [read $file]
-    close $file
     if {$status} {
         error "wavrel: ngspice failed on [file tail $path]: $message; see $log"
     }
+    set text [slurp $log]
+    check_log $text [file tail $path] $log $fallback
+    return $text
+}
+
+proc wavrel::bench::check_log {text name log {fallback 0}} {
     set patterns {
         {(?m)^\s*(Error|ERROR|Fatal)\b[^\n]*}
         {(?m)^[^\n]*simulation\(s\) aborted[^\n]*}
@@ -72,10 +76,9 @@ proc wavrel::bench::ngspice {path {fallback 0}} {
     }
     foreach pattern $patterns {
         if {[regexp $pattern $text line]} {
-            error "wavrel: ngspice on [file tail $path]: [string trim $line]; see $log"
+            error "wavrel: ngspice on $name: [string trim $line]; see $log"
         }
     }
-    return $text
 }
 
 proc wavrel::bench::run {name body {fallback 0}} {
@@ -322,4 +325,108 @@ proc wavrel::bench::crossing_figures {result {suffix ""}} {
 # start of a control block whose wrdata files the measurement code reads
 proc wavrel::bench::control_head {} {
     return ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=10"
+}
+
+# a localparam of the calibration logic, in clocks of the reference
+proc wavrel::bench::cal_constant {name {path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root rtl wavrel_cal.sv]
+    }
+    if {![file isfile $path]} {
+        error "wavrel: no calibration logic at $path"
+    }
+    set pattern [format {(?m)^\s*localparam\s+(?:\w+\s+)?(?:\[[^\]]*\]\s*)?%s\s*=\s*(?:\d*'d)?(\d+)\s*;} $name]
+    if {![regexp $pattern [slurp $path] - value]} {
+        error "wavrel: no localparam $name in $path"
+    }
+    return [scan $value %d]
+}
+
+# a transient that ends once the rising edges of osc after from are regular plus extra periods,
+# and hold count edges after count_from; ngspice runs in pipe mode and is stopped every 8 periods
+# regular here means every period within 0.03% of the mean of the last 16. the oscillation's
+# frequency still drifts by 0.3% while its swing grows, well inside the 2% that marks its edges
+# as regular for the logic, and the ratio has a window of 0.3%
+proc wavrel::bench::oscillate {name body saves from period limit step {extra 17} {count_from ""} {count 0} {tolerance 3e-4}} {
+    variable runs
+    incr runs
+    set path [file join [dir] $name.sp]
+    set file [open $path w]
+    puts $file [join [list "* wavrel $name" \
+        ".include [setting HEADER]" ".include [setting NETLIST]" \
+        ".include $::wavrel::bench::root/spice/wavrel_section.spice" \
+        ".include $::wavrel::bench::root/spice/wavrel.spice" $body ".end"] \n]
+    close $file
+    set log [file rootname $path].log
+    set vdd [vdd]
+    set here [pwd]
+    cd [dir]
+    set pipe [open [list |ngspice -p [file tail $path] 2>@1] r+]
+    cd $here
+    fconfigure $pipe -buffering line
+    set output {}
+    set marker 0
+    set talk {{pipe commands} {
+        upvar 1 output output marker marker
+        puts $pipe $commands
+        puts $pipe "echo @@[incr marker]"
+        while {1} {
+            if {[gets $pipe line] < 0} {
+                error "wavrel: ngspice ended before [lindex [split $commands \n] end]"
+            }
+            if {$line eq "@@$marker"} {
+                return
+            }
+            append output $line \n
+        }
+    }}
+    set check {{} {
+        upvar 1 output output name name log log
+        wavrel::bench::check_log $output $name.sp $log
+    }}
+
+    set stop [expr {$from + ($extra + 1) * $period}]
+    if {$count_from ne ""} {
+        set stop [expr {max($stop, $count_from + ($count + 1) * $period)}]
+    }
+    set done 0
+    try {
+        apply $talk $pipe [join [list "set noaskquit" "set wr_singlescale" "set wr_vecnames" \
+            "option numdgt=10" "save [join $saves]" \
+            "stop when time > [format %.6g [expr {min($stop, $limit)}]]" \
+            [format "tran %g %g 0 %g" $step $limit $step]] \n]
+        apply $check
+        while {1} {
+            apply $talk $pipe "wrdata ${name}_osc.txt v(osc)"
+            set data [wavrel::read_wrdata [file join [dir] ${name}_osc.txt]]
+            set times [wavrel::scale $data]
+            set edges [wavrel::edges $times [wavrel::column $data v(osc)] [expr {$vdd / 2.0}] rise $from]
+            set counted [expr {$count_from eq "" ? 0 : [llength [wavrel::edges $times [wavrel::column $data v(osc)] [expr {$vdd / 2.0}] rise $count_from]]}]
+            if {[wavrel::regular_periods $edges 16 $tolerance] >= $extra && $counted >= $count} {
+                set done 1
+                break
+            }
+            if {[lindex $times end] >= $limit * (1.0 - 1e-9)} {
+                break
+            }
+            set stop [expr {min([lindex $times end] + 8.0 * $period, $limit)}]
+            apply $talk $pipe "delete all\nstop when time > [format %.6g $stop]\nresume"
+            apply $check
+        }
+        apply $talk $pipe "wrdata $name.txt [join $saves]"
+        puts $pipe quit
+    } finally {
+        catch {chan close $pipe write}
+        append output [read $pipe]
+        set logFile [open $log w]
+        puts -nonewline $logFile $output
+        close $logFile
+        catch {close $pipe}
+    }
+    apply $check
+    if {!$done} {
+        error "wavrel: $name ended at [format %.4g [expr {$limit * 1e6}]] us without [expr {$count ? "$count rising edges after the wait and " : ""}]$extra regular periods"
+    }
+    return [wavrel::read_wrdata [file join [dir] $name.txt]]
 }

@@ -3,7 +3,7 @@ package provide wavrel_measure 1.0
 
 namespace eval wavrel {
     namespace export read_wrdata column scale db phase_deg peak bandwidth \
-        crossings crossings_log edges oscillation loop_margin double_injection \
+        crossings crossings_log edges oscillation regular_periods loop_margin double_injection \
         lockin thd integrate rms_noise settle_time worst best_code largest_step
 
     variable pi [expr {acos(-1.0)}]
@@ -514,6 +514,26 @@ proc wavrel::oscillation {edges {periods 16} {tolerance 0.02}} {
             [expr {100.0 * $tolerance}]% off the mean of the last $periods ([expr {1.0 / $freq}] s)"
     }
     dict create freq $freq built [lindex $edges $index] index $index early $index count $count
+}
+
+# periods since the edges became regular, zero while too few or while the last one is off
+proc wavrel::regular_periods {edges {periods 16} {tolerance 0.02}} {
+    set count [Numbers edges $edges 0]
+    Increasing edges $edges
+    if {![string is integer -strict $periods] || $periods < 1} {
+        Fail "periods must be a whole number of at least 1, not [list $periods]"
+    }
+    set tolerance [Scalar tolerance $tolerance]
+    if {$count < $periods + 1} {
+        return 0
+    }
+    set freq [expr {double($periods) / ([lindex $edges end] - [lindex $edges end-$periods])}]
+    set last [expr {[lindex $edges end] - [lindex $edges end-1]}]
+    if {abs($last * $freq - 1.0) > $tolerance} {
+        return 0
+    }
+    set result [oscillation $edges $periods $tolerance]
+    expr {$count - 1 - [dict get $result index]}
 }
 
 # loop gain

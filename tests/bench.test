@@ -51,4 +51,25 @@ test derive-1.4 {a missing subcircuit fails} -body {
     wavrel::bench::derive ".subckt other a\n.ends other\n" top copy x1 a brk
 } -returnCodes error -match glob -result {*no .subckt top*}
 
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+test cal_constant-1.1 {sized and plain localparams} -body {
+    set path [file join $cases cal_constants.sv]
+    list [wavrel::bench::cal_constant FIRST_SETTLE $path] [wavrel::bench::cal_constant FIRST_TIMEOUT $path] \
+        [wavrel::bench::cal_constant SETTLE $path] [wavrel::bench::cal_constant PLAIN $path]
+} -result {4096 6000 512 77}
+
+test cal_constant-1.2 {a name only in a comment is missing} -body {
+    wavrel::bench::cal_constant TIMEOUT [file join $cases cal_constants.sv]
+} -returnCodes error -match glob -result {*no localparam TIMEOUT in*}
+
+test cal_constant-1.3 {a missing file fails} -body {
+    wavrel::bench::cal_constant FIRST_SETTLE [file join $cases no_such.sv]
+} -returnCodes error -match glob -result {*no calibration logic at*}
+
+test cal_constant-1.4 {the logic names both first-trial constants} -body {
+    list [string is integer -strict [wavrel::bench::cal_constant FIRST_SETTLE]] \
+        [string is integer -strict [wavrel::bench::cal_constant FIRST_TIMEOUT]]
+} -result {1 1}
+
 cleanupTests

@@ -418,6 +418,27 @@ test oscillation-2.3 {edges going back} -body {
     wavrel::oscillation {0 10 20 15 30} 2
 } -returnCodes error -match glob -result {wavrel: edges is not increasing at index 3*}
 
+test regular-1.1 {periods after three irregular edges} -body {
+    lassign [logicRecord [lateRises] 4e-6] times values
+    wavrel::regular_periods [wavrel::edges $times $values 0.6 rise]
+} -result 20
+
+test regular-1.2 {too few edges and a last period off give zero} -body {
+    list [wavrel::regular_periods {0 10 20} 4] [wavrel::regular_periods {0 10 20 30 40 52} 4]
+} -result {0 0}
+
+test regular-1.3 {a regular run that reaches back to the first edge} -body {
+    wavrel::regular_periods {0.0 10e-6 20e-6 30e-6 40e-6 50e-6 60e-6} 4
+} -result 6
+
+test regular-2.1 {edges going back} -body {
+    wavrel::regular_periods {0 10 20 15 30 40 50} 2
+} -returnCodes error -match glob -result {wavrel: edges is not increasing at index 3*}
+
+test regular-2.2 {a garbled edge} -body {
+    wavrel::regular_periods {0 10 x 30} 2
+} -returnCodes error -match glob -result {*not a finite number at index 2*}
+
 # loop margin
 
 test loop-1.1 {one pole, unity at 1 MHz} -body {
