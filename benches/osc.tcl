@@ -58,18 +58,17 @@ proc osc::run_one {name code carrier f0 {count 0}} {
     return $result
 }
 
+# the oscillation without a carrier is run at code 128 by osc::first
 proc osc::main {} {
     lassign [best_response] code response
     set f0 [dict get $response peak_freq]
-    foreach {name carrier} {quiet 0 carrier 1} {
-        set result [run_one $name $code $carrier $f0]
-        figure osc_${name}_khz [expr {[dict get $result freq] / 1e3}]
-        figure ratio_${name} [expr {[dict get $result freq] / $f0}]
-        figure first_edge_${name}_us [expr {[dict get $result first] * 1e6}]
-        figure built_${name}_us [expr {[dict get $result built] * 1e6}]
-        figure early_edges_${name} [dict get $result early]
-        figure swing_${name}_vpp [dict get $result swing]
-    }
+    set result [run_one carrier $code 1 $f0]
+    figure osc_carrier_khz [expr {[dict get $result freq] / 1e3}]
+    figure ratio_carrier [expr {[dict get $result freq] / $f0}]
+    figure first_edge_carrier_us [expr {[dict get $result first] * 1e6}]
+    figure built_carrier_us [expr {[dict get $result built] * 1e6}]
+    figure early_edges_carrier [dict get $result early]
+    figure swing_carrier_vpp [dict get $result swing]
 }
 
 # the logic's first trial, at code 128 without a carrier
