@@ -8,7 +8,7 @@ namespace eval model {
     variable fit_codes {0 128 255}
     variable c_unit 143e-15
     variable enable 20e-6
-    variable step 20e-9
+    variable step 50e-9
 }
 
 # the pins with osc_en stepped after the operating point
@@ -81,7 +81,7 @@ proc model::kick {code f0} {
 # the calibration oscillation with a 400 mVpp carrier and an equal 200 kHz tone at the input;
 # edges are read only after the logic's first settle wait, since the squarer can toggle on the kick
 # a section whose oscillation clips at the OTA's rails stopped ngspice on a time step too small
-# with steps of up to 100 ns, so they are held to 20 ns
+# with steps of up to 100 ns, so they are held to 50 ns
 proc model::oscillation {code f0} {
     variable enable
     variable step

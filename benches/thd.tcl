@@ -17,7 +17,7 @@ proc thd::main {} {
     set settle 30
     set window 10
     set stop [expr {($settle + $window) * $period}]
-    set step [expr {$period / 400.0}]
+    set step [expr {$period / 200.0}]
     set source [format "dc {vdd/3} sin({vdd/3} %.6g %.8g)" $amplitude $f0]
     set body [join [list \
         [frame $source] \
