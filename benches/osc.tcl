@@ -27,7 +27,8 @@ proc osc::run_one {name code carrier f0 {count 0}} {
         "vq1 q1 0 dc $vdd" \
         "vq0 q0 0 dc 0" \
         [format "vosc_en osc_en 0 pwl(0 0 %g 0 %g %g)" $enable [expr {$enable + 5e-9}] $vdd]] \n]
-    set limit [expr {$count ? $timeout : 1.2e-3}]
+    # the record may pass the time-out, so that a late count still gives its margin
+    set limit [expr {max(2.4e-3, $timeout + 40.0 / $f0)}]
     set data [oscillate $name $body {v(out) v(osc)} $enable [expr {1.0 / $f0}] $limit $step 17 \
         [expr {$count ? $settle : ""}] [expr {$count ? 17 : 0}]]
 
