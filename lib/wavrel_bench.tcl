@@ -8,6 +8,8 @@ namespace eval wavrel::bench {
     variable nominal_code 89
     variable runs 0
     variable clock 125e-9
+    variable marker 0
+    variable search ""
     namespace export setting vdd dir figure deck run bits pins ramp_pins alter_pins dut frame sweeps centre fine best_code best_response slurp derive injected crossing_figures control_head cal_constant oscillate
 }
 
@@ -200,10 +202,61 @@ proc wavrel::bench::sweeps {name entries} {
 }
 
 # centre frequency of one code, over the range that every corner can reach
+# the search's codes share one ngspice in pipe mode, which saves loading the circuit for each;
+# a code whose operating point falls back to a transient one is solved again in a run of its own
 proc wavrel::bench::centre {code {q 2}} {
     variable runs
-    lassign [lindex [sweeps centre_${code}_[incr runs] [list [list $code $q 25e3 400e3 100]]] 0] freqs mags
+    variable search
+    if {$search eq ""} {
+        set path [deck search [join [list [frame "dc {vdd/3} ac 1"] [pins $code $q]] \n]]
+        set here [pwd]
+        cd [dir]
+        set pipe [open [list |ngspice -p [file tail $path] 2>@1] r+]
+        cd $here
+        fconfigure $pipe -buffering line
+        set search [dict create pipe $pipe log [file rootname $path].log count 0]
+        Record [talk $pipe "set noaskquit\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\nsave v(out) v(src)"]
+    }
+    set pipe [dict get $search pipe]
+    dict incr search count
+    set index [dict get $search count]
+    set file search_$index.txt
+    set text [talk $pipe [join [list [alter_pins $code $q] "ac dec 100 25e3 400e3" \
+        "let gain = v(out)/v(src)" "wrdata $file gain"] \n]]
+    Record $text
+    if {[string match "*Transient op finished*" $text]} {
+        lassign [lindex [sweeps centre_${code}_[incr runs] [list [list $code $q 25e3 400e3 100]]] 0] freqs mags
+    } else {
+        check_log $text search.sp [dict get $search log]
+        set data [wavrel::read_wrdata [file join [dir] $file]]
+        set freqs [wavrel::scale $data]
+        set mags [wavrel::column $data gain mag]
+    }
     return [dict get [wavrel::peak $freqs $mags] freq]
+}
+
+proc wavrel::bench::Record {text} {
+    variable search
+    set file [open [dict get $search log] a]
+    puts -nonewline $file $text
+    close $file
+}
+
+# commands to ngspice in pipe mode, and what it printed until it had done them
+proc wavrel::bench::talk {pipe commands} {
+    variable marker
+    puts $pipe $commands
+    puts $pipe "echo @@[incr marker]"
+    set output {}
+    while {1} {
+        if {[gets $pipe line] < 0} {
+            error "wavrel: ngspice ended before [lindex [split $commands \n] end]"
+        }
+        if {$line eq "@@$marker"} {
+            return $output
+        }
+        append output $line \n
+    }
 }
 
 # q and gain from a fine sweep about a known centre
@@ -291,7 +344,13 @@ proc wavrel::bench::derive {text cell copy instance node port {child ""} {child_
 
 # a bench's entry: any error ends it with its message and a non-zero exit
 proc wavrel::bench::main {script} {
-    if {[catch {uplevel #0 $script} message]} {
+    variable search
+    set status [catch {uplevel #0 $script} message]
+    if {$search ne ""} {
+        catch {puts [dict get $search pipe] quit}
+        catch {close [dict get $search pipe]}
+    }
+    if {$status} {
         puts stderr $message
         exit 1
     }
@@ -366,21 +425,6 @@ proc wavrel::bench::oscillate {name body saves from period limit step {extra 17}
     cd $here
     fconfigure $pipe -buffering line
     set output {}
-    set marker 0
-    set talk {{pipe commands} {
-        upvar 1 output output marker marker
-        puts $pipe $commands
-        puts $pipe "echo @@[incr marker]"
-        while {1} {
-            if {[gets $pipe line] < 0} {
-                error "wavrel: ngspice ended before [lindex [split $commands \n] end]"
-            }
-            if {$line eq "@@$marker"} {
-                return
-            }
-            append output $line \n
-        }
-    }}
     set check {{} {
         upvar 1 output output name name log log
         wavrel::bench::check_log $output $name.sp $log
@@ -392,13 +436,13 @@ proc wavrel::bench::oscillate {name body saves from period limit step {extra 17}
     }
     set done 0
     try {
-        apply $talk $pipe [join [list "set noaskquit" "set wr_singlescale" "set wr_vecnames" \
+        append output [talk $pipe [join [list "set noaskquit" "set wr_singlescale" "set wr_vecnames" \
             "option numdgt=10" "save [join $saves]" \
             "stop when time > [format %.6g [expr {min($stop, $limit)}]]" \
-            [format "tran %g %g 0 %g" $step $limit $step]] \n]
+            [format "tran %g %g 0 %g" $step $limit $step]] \n]]
         apply $check
         while {1} {
-            apply $talk $pipe "wrdata ${name}_osc.txt v(osc)"
+            append output [talk $pipe "wrdata ${name}_osc.txt v(osc)"]
             set data [wavrel::read_wrdata [file join [dir] ${name}_osc.txt]]
             set times [wavrel::scale $data]
             set edges [wavrel::edges $times [wavrel::column $data v(osc)] [expr {$vdd / 2.0}] rise $from]
@@ -411,10 +455,10 @@ proc wavrel::bench::oscillate {name body saves from period limit step {extra 17}
                 break
             }
             set stop [expr {min([lindex $times end] + 8.0 * $period, $limit)}]
-            apply $talk $pipe "delete all\nstop when time > [format %.6g $stop]\nresume"
+            append output [talk $pipe "delete all\nstop when time > [format %.6g $stop]\nresume"]
             apply $check
         }
-        apply $talk $pipe "wrdata $name.txt [join $saves]"
+        append output [talk $pipe "wrdata $name.txt [join $saves]"]
         puts $pipe quit
     } finally {
         catch {chan close $pipe write}
