@@ -1,8 +1,15 @@
 wavrel_ota open loop with the section load
 
+.include $ROOT/spice/wavrel_bias.spice
+
 vsup vdd 0 dc {vdd}
 vcm vcm 0 dc {vdd/3}
-ibias ibias 0 dc 10u
+
+* bias block, its other outputs returned to vdd
+xbias vdd 0 ibias ibias_vcm ibias_sq ibias_k wavrel_bias
+vvcm ibias_vcm vdd 0
+vsq ibias_sq vdd 0
+vk ibias_k vdd 0
 
 xdut vdd 0 vcm inn out ibias wavrel_ota
 

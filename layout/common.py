@@ -32,7 +32,7 @@ def new(name):
     return layout, layout.create_cell(name)
 
 
-# kit pcell, one variant at a time; string parameters as the kit writes them ("2u")
+# kit pcell, parameters as strings ("2u")
 def device(layout, kind, **params):
     cell = layout.create_cell(kind, "SG13_dev", params)
     if cell is None:
@@ -66,7 +66,7 @@ def ring(cell, kind, x1, y1, x2, y2, gap=0.0, inset=0.16):
     box(cell, "Metal1", x2 - 0.92, y1 + inset, x2 - 0.08, y2 - inset)
 
 
-# via stack centred on x, y, from the kit's pcell
+# kit via stack
 def via(cell, bottom, top, x, y, columns=1, rows=1):
     stack = device(cell.layout(), "via_stack", b_layer=bottom, t_layer=top,
                    vn_columns=int(columns), vn_rows=int(rows))
@@ -75,7 +75,7 @@ def via(cell, bottom, top, x, y, columns=1, rows=1):
     return stack
 
 
-# port: metal, pin shape and text, in the top cell
+# port
 def label(cell, layer, name, x1, y1, x2, y2):
     layout = cell.layout()
     box(cell, layer, x1, y1, x2, y2)

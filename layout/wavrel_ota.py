@@ -13,6 +13,9 @@ TRUNK = 1.0
 TRUNK_PITCH = 2.0
 CLEAR = 1.5            # devices to their ring
 CC_SIDE = 80.0         # miller cc, 9.6 pf
+RC_LENGTH = 24.0
+RZ_LENGTH = 10.0
+MIRROR_LENGTH = 2.5
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
@@ -29,7 +32,7 @@ def cuts(cell, layer, x1, y1, x2, y2, size=0.19, space=0.22, margin=0.05):
             box(cell, layer, x, y, x + size, y + size)
 
 
-# metal on every layer from bottom to top over one box, with the cuts between
+# metal stack over one box
 def stack(cell, bottom, top, x1, y1, x2, y2):
     layers = METALS[METALS.index(bottom):METALS.index(top) + 1]
     for layer in layers:
@@ -41,7 +44,7 @@ def stack(cell, bottom, top, x1, y1, x2, y2):
             cuts(cell, CUTS[layer], x1, y1, x2, y2)
 
 
-# mos units placed west to east on one y, with their strips and gate bars
+# mos row, west to east
 class Row:
     def __init__(self, cell, kind, length, x, y):
         self.cell = cell
@@ -61,7 +64,7 @@ class Row:
     def end(self):
         return self.cursor + STRIP
 
-    # ng fingers, outer strips on one net and inner ones on another; gap starts a new diffusion
+    # gap starts a new diffusion
     def unit(self, ng, outer, inner, gate, side="top", gap=None):
         if gap is not None and self.strips:
             self.cursor += STRIP + gap
@@ -101,7 +104,7 @@ class Row:
     def nets(self, net):
         return sorted(x for x, name in self.strips.items() if name == net)
 
-    # metal1 over the gate contacts of one net, with metal2 from its ends
+    # gate line of one net
     def gate_line(self, side, net, left=None, right=None):
         spans = [(x1, x2) for x1, x2, name, where, _ in self.bars if name == net and where == side]
         x1 = min(a for a, _ in spans) + 0.21
@@ -117,7 +120,7 @@ class Row:
             box(self.cell, "Metal2", x2 - 0.8, m1, right, m2)
         return (x1, x2), (m1, m2)
 
-    # metal2 track over the strips of one net, out to left or right
+    # metal2 track of one net
     def track(self, net, low, high, left=None, right=None, strips=None):
         xs = strips if strips is not None else self.nets(net)
         x1 = left if left is not None else xs[0]
@@ -139,7 +142,7 @@ def around(extents, clear=CLEAR):
     return x1, y1, x2, y2
 
 
-# a metal2 line crossing a ring side, tied to it
+# metal2 line tied to a ring side
 def tie(cell, side_x, y1, y2):
     cuts(cell, "Via1", side_x + 0.08, y1, side_x + 0.92, y2)
 
@@ -162,30 +165,28 @@ def trunk(cell, x, y1, y2):
 def main():
     layout, top = new("wavrel_ota")
 
-    # nmos mirror, two rows of xm3 and xm4 (ABBAABBA over BAABBAAB), sources shared
+    # nmos mirror, two rows of xm3 (A) and xm4 (B), sources shared
     mirror = []
-    for k, pattern in enumerate(["BAABBAAB", "ABBAABBA"]):
-        row = Row(top, "nmos", 4.0, 0.0, k * PITCH)
+    for k, pattern in enumerate(["BAB", "ABA"]):
+        row = Row(top, "nmos", MIRROR_LENGTH, 0.0, k * PITCH)
         for letter in pattern:
-            row.unit(2, "vss", "s3" if letter == "A" else "s4", "x1")
+            row.unit(2, "vss", "x1" if letter == "A" else "s4", "x1")
         mirror.append(row)
 
-    # cascodes xm3c and xm4c in the same order; their sources differ, so a change of letter starts a new diffusion
+    # xm4c, one diffusion
     cascode = Row(top, "nmos", 1.0, 0.0, 2 * PITCH)
-    previous = None
-    for letter in "ABBAABBAABBAABBA":
-        source, drain = ("s3", "x1") if letter == "A" else ("s4", "o1")
-        cascode.unit(2, source, drain, "d1", gap=None if letter == previous else 0.6)
-        previous = letter
+    for _ in range(20):
+        cascode.unit(2, "s4", "o1", "d1")
 
-    # xrc beside the cascodes, lying along the row
+    # xrc along the row, a metal1 tab at its x1 end for 2 by 2 cuts
     rc_x = cascode.end + 2.0
     rc_y = cascode.y + 3.65
-    place(top, device(layout, "rppd", w="1u", l="23u"), rc_x, rc_y, rotation=3)
+    place(top, device(layout, "rppd", w="1u", l=f"{RC_LENGTH:g}u"), rc_x, rc_y, rotation=3)
     rc_left = (rc_x - 0.43, rc_x - 0.13)
-    rc_right = (rc_x + 23.13, rc_x + 23.43)
+    rc_right = (rc_x + RC_LENGTH + 0.13, rc_x + RC_LENGTH + 0.43)
+    rc_tab = (rc_right[0], rc_right[0] + 0.96)
 
-    nmos_ring = around([r.extent() for r in mirror + [cascode]] + [(rc_x - 0.61, rc_y - 1.2, rc_x + 23.61, rc_y + 0.2)])
+    nmos_ring = around([r.extent() for r in mirror + [cascode]] + [(rc_x - 0.61, rc_y - 1.2, rc_tab[1] + 0.2, rc_y + 0.2)])
     ring(top, "ptap1", *nmos_ring)
 
     # input pair in common centroid, xm1 as A and xm2 as B, ABBA rows over BAAB rows with dummies at the ends
@@ -229,7 +230,7 @@ def main():
     left_edge = min(nmos_ring[0], pair_ring[0], bias_ring[0]) - 2.0 - TRUNK
     right_edge = max(nmos_ring[2], pair_ring[2], bias_ring[2]) + 2.0
     west = {net: left_edge - k * TRUNK_PITCH for k, net in enumerate(["tail", "inn", "inp", "ibias", "vdd"])}
-    west.update({"s3": west["tail"], "s4": west["inn"]})
+    west.update({"s4": west["inn"]})
     east = {net: right_edge + k * TRUNK_PITCH for k, net in enumerate(["x1", "d1", "o1", "vss", "out"])}
     reach = {}
 
@@ -239,24 +240,26 @@ def main():
         low, high = reach.get((net, side), (y1, y2))
         reach[(net, side)] = (min(low, y1), max(high, y2))
 
-    # mirror rows, vss east and tied to the ring, s3 and s4 west, gates east
+    # mirror rows, vss and x1 east, vss tied to the ring, s4 west, gates east
     for row in mirror:
         y1, y2 = row.track("vss", 0.15, 1.35, right=east["vss"] + TRUNK)
         tie(top, nmos_ring[2] - 1.0, y1, y2)
         connect("vss", y1, y2, "east")
-        for net, low, high in [("s3", 1.85, 3.05), ("s4", 3.55, 4.75)]:
-            y1, y2 = row.track(net, low, high, left=west[net])
-            connect(net, y1, y2, "west")
+        y1, y2 = row.track("x1", 1.85, 3.05, right=east["x1"] + TRUNK)
+        connect("x1", y1, y2, "east")
+        y1, y2 = row.track("s4", 3.55, 4.75, left=west["s4"])
+        connect("s4", y1, y2, "west")
         _, (y1, y2) = row.gate_line("top", "x1", right=east["x1"] + TRUNK)
         connect("x1", y1, y2, "east")
 
-    # cascode row, sources west, x1 over xrc to its far end, o1 and the d1 gates east
-    for net, low, high in [("s4", 0.15, 0.95), ("s3", 1.45, 2.25)]:
-        y1, y2 = cascode.track(net, low, high, left=west[net])
-        connect(net, y1, y2, "west")
-    y1, y2 = cascode.track("x1", 2.75, 3.55, right=east["x1"] + TRUNK)
+    # cascode row, sources west, x1 from the far end of xrc, o1 and the d1 gates east
+    y1, y2 = cascode.track("s4", 0.15, 2.25, left=west["s4"])
+    connect("s4", y1, y2, "west")
+    y1, y2 = 2.75 + cascode.y, 3.55 + cascode.y
+    box(top, "Metal1", rc_right[0], y1, rc_tab[1], rc_y - 0.02)
+    box(top, "Metal2", rc_right[0], y1, east["x1"] + TRUNK, y2)
+    cuts(top, "Via1", rc_tab[0], y1, rc_tab[1], y2)
     connect("x1", y1, y2, "east")
-    cuts(top, "Via1", rc_right[0], y1, rc_right[1], y2)
     y1, y2 = cascode.track("o1", 4.05, 4.85, right=east["o1"] + TRUNK)
     connect("o1", y1, y2, "east")
     (line_left, _), (y1, y2) = cascode.gate_line("top", "d1", right=east["d1"] + TRUNK)
@@ -264,6 +267,10 @@ def main():
     line_y = cascode.level("top", 0.22, 0.48)
     box(top, "Metal1", line_left, line_y[0], rc_left[1], line_y[1])
     box(top, "Metal1", rc_left[0], rc_y - 0.98, rc_left[1], line_y[1])
+    d1_tab = (rc_left[0], cascode.y + FINGER + 0.06, rc_left[0] + 0.96, cascode.y + FINGER + 0.82)
+    box(top, "Metal1", *d1_tab)
+    box(top, "Metal2", *d1_tab)
+    cuts(top, "Via1", *d1_tab)
 
     # pair rows, tail west and tied to the ring, drains east, gates west
     for row in pair:
@@ -294,7 +301,7 @@ def main():
     # xm6 in its own ring east of the trunks, xrz under it and cc beyond
     stage_x = east["out"] + TRUNK + 2.0 + CLEAR + 1.0 + 0.31
     stage = Row(top, "nmos", 1.0, stage_x, mirror[1].y)
-    stage.unit(6, "vss", "out", "o1")
+    stage.unit(2, "vss", "out", "o1")
     stage_ring = around([stage.extent()])
     ring(top, "ptap1", *stage_ring)
     y1, y2 = stage.track("vss", 0.3, 2.2, left=east["vss"])
@@ -308,9 +315,10 @@ def main():
     # xrz lying under the stage ring, o1 at its west end and cz at its east end
     rz_x = stage_x
     rz_y = mirror[0].y - 0.6
-    place(top, device(layout, "rppd", w="1u", l="8u"), rz_x, rz_y, rotation=3)
-    foot = (rz_x - 0.43, rz_y - 0.98, rz_x - 0.13, rz_y - 0.02)
-    head = (rz_x + 8.13, rz_y - 0.98, rz_x + 8.43, rz_y - 0.02)
+    place(top, device(layout, "rppd", w="1u", l=f"{RZ_LENGTH:g}u"), rz_x, rz_y, rotation=3)
+    foot = (rz_x - 1.09, rz_y - 0.98, rz_x - 0.13, rz_y - 0.02)
+    head = (rz_x + RZ_LENGTH + 0.13, rz_y - 0.98, rz_x + RZ_LENGTH + 0.43, rz_y - 0.02)
+    box(top, "Metal1", *foot)
     box(top, "Metal2", east["o1"], foot[1], foot[2], foot[3])
     cuts(top, "Via1", *foot)
     connect("o1", foot[1], foot[3], "east")
@@ -323,7 +331,7 @@ def main():
 
     # cc in two halves that share the bottom plate, since one mim may not pass 5625 um2 (MIM.g)
     half = CC_SIDE / 2
-    cc_x = stage_ring[2] + 3.0
+    cc_x = max(stage_ring[2], pad[2]) + 3.0
     cc_y = pad[1] - 0.8
     gap = 2.0
     plate = device(layout, "cmim", w=f"{CC_SIDE:g}u", l=f"{half:g}u")

@@ -72,29 +72,33 @@ def centre(pad):
     return (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
 
 
-# metal2 track at y, grown to cover every point that lands on it
+# metal2 tracks
 def reach(net, y, x):
     key = (round(y, 3), net)
     low, high = tracks.get(key, (x, x))
     tracks[key] = (min(low, x), max(high, x))
 
 
-# metal1 stub from a terminal at (x, y1) to the track of net at y2
-def drop(net, x, y1, y2):
+# stubs to the tracks, 2 by 2 cuts at resistor terminals
+def drop(net, x, y1, y2, cuts=1):
     vwire("Metal1", x, y1, y2)
-    via(top, "Metal1", "Metal2", x, y2)
+    via(top, "Metal1", "Metal2", x, y2, cuts, cuts)
     reach(net, y2, x)
 
 
-def rise(net, x, y):
-    risers.setdefault((net, x), set()).add(round(y, 3))
+def tap(net, x, y1, y2):
+    drop(net, x, y1, y2, cuts=2)
+
+
+def rise(net, x, y, cuts=1):
+    risers.setdefault((net, x), {})[round(y, 3)] = cuts
 
 
 def finish():
     for (net, x), levels in risers.items():
-        for y in levels:
+        for y, count in levels.items():
             reach(net, y, x)
-            via(top, "Metal2", "Metal3", x, y)
+            via(top, "Metal2", "Metal3", x, y, count, count)
         vwire("Metal3", x, min(levels), max(levels))
     spans = sorted(tracks.items())
     for index, ((y, net), (low, high)) in enumerate(spans):
@@ -119,25 +123,23 @@ def ring(x1, y1, x2, y2):
     box(top, "Metal1", x2 - TIE + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
 
 
-# resistor unit with its body from (x, y) upward; pads as (bottom, top)
+# upright unit, pads (bottom, top)
 def resistor(kind, length, x, y, width=2):
     cell = device(layout, kind, w=f"{width}u", l=f"{length}u")
     trans = placed(cell, x, y)
     return shapes(cell, "Metal1", trans)
 
 
-# resistor unit lying along x with its body from (x, y); pads as (left, right)
+# flat unit, pads (left, right)
 def resistor_flat(kind, length, x, y):
     cell = device(layout, kind, w="2u", l=f"{length}u")
     trans = placed(cell, x + length, y, rotation=1)
     return sorted(shapes(cell, "Metal1", trans))
 
 
-# metal1 to metal3 at (x, y), and metal3 up to level
+# metal1 to metal3 lift
 def lift(x, y, level):
-    via(top, "Metal1", "Metal3", x, y)
-    # the stack's own metal2 is under the area rule (M2.d)
-    box(top, "Metal2", x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+    via(top, "Metal1", "Metal3", x, y, 2, 2)
     vwire("Metal3", x, y, level)
 
 
@@ -146,7 +148,7 @@ def strap(first, second):
         max(first[2], second[2]), min(first[3], second[3]))
 
 
-# a row of transistors: source and drain strips drop to the tracks below, gates rise to the tracks above
+# transistor row, strips to the tracks below and gates to those above
 class Row:
     def __init__(self, x, y, below, gap=1.0):
         self.y = y
@@ -209,7 +211,7 @@ R2_X0 = 3.0          # r2[0] lines up with the first divider unit for a straight
 STRIP_TOP = TIE
 DIVIDER_Y = 3.6
 CHANNEL_Y = DIVIDER_Y + UNIT_LENGTH + 0.43 + 0.9
-R2_Y = CHANNEL_Y + 5 * TRACK + 0.9 + 0.41 + 0.1
+R2_Y = CHANNEL_Y + 6 * TRACK + 0.9 + 0.41 + 0.1
 
 
 def slot(index):
@@ -226,7 +228,7 @@ def divider_unit(length, index):
 
 # divider: ra at units 9 and 11, rb around them, one dummy at each end
 bottom_tracks = {"ra_1": 1.5, "jump": 2.3}
-top_tracks = channel(CHANNEL_Y, ["jump", "inp", "vcm", "rb_k", "vss", "r2_jump"])
+top_tracks = channel(CHANNEL_Y, ["jump", "inp", "vcm", "rb_k", "vss", "r2_jump", "r1b_m"])
 units = []
 for index in range(23):
     units.append(divider_unit(UNIT_LENGTH, index))
@@ -257,28 +259,28 @@ def top_of(pad):
     return pad[3] - WIRE / 2
 
 
-drop("jump", pad_x(divider[8][0]), bottom_of(divider[8][0]), bottom_tracks["jump"])
-drop("jump", pad_x(divider[10][0]), bottom_of(divider[10][0]), bottom_tracks["jump"])
-drop("ra_1", pad_x(divider[9][0]), bottom_of(divider[9][0]), bottom_tracks["ra_1"])
-drop("ra_1", pad_x(divider[11][0]), bottom_of(divider[11][0]), bottom_tracks["ra_1"])
-drop("jump", pad_x(divider[10][1]), top_of(divider[10][1]), top_tracks["jump"])
-drop("jump", pad_x(divider[12][1]), top_of(divider[12][1]), top_tracks["jump"])
-drop("inp", pad_x(divider[9][1]), top_of(divider[9][1]), top_tracks["inp"])
-drop("vcm", pad_x(divider[11][1]), top_of(divider[11][1]), top_tracks["vcm"])
-drop("rb_k", pad_x(divider[3][1]), top_of(divider[3][1]), top_tracks["rb_k"])
+tap("jump", pad_x(divider[8][0]), bottom_of(divider[8][0]), bottom_tracks["jump"])
+tap("jump", pad_x(divider[10][0]), bottom_of(divider[10][0]), bottom_tracks["jump"])
+tap("ra_1", pad_x(divider[9][0]), bottom_of(divider[9][0]), bottom_tracks["ra_1"])
+tap("ra_1", pad_x(divider[11][0]), bottom_of(divider[11][0]), bottom_tracks["ra_1"])
+tap("jump", pad_x(divider[10][1]), top_of(divider[10][1]), top_tracks["jump"])
+tap("jump", pad_x(divider[12][1]), top_of(divider[12][1]), top_tracks["jump"])
+tap("inp", pad_x(divider[9][1]), top_of(divider[9][1]), top_tracks["inp"])
+tap("vcm", pad_x(divider[11][1]), top_of(divider[11][1]), top_tracks["vcm"])
+tap("rb_k", pad_x(divider[3][1]), top_of(divider[3][1]), top_tracks["rb_k"])
 
 # q segments and the last k unit after the right dummy
 rk16 = divider_unit(RK16_LENGTH, 23)
 rq1 = divider_unit(RQ1_LENGTH, 24)
 rq0 = divider_unit(RQ0_LENGTH, 25)
-drop("rk_15", pad_x(divider[20][0]), bottom_of(divider[20][0]), bottom_tracks["jump"])
-drop("rk_15", pad_x(rk16[0]), bottom_of(rk16[0]), bottom_tracks["jump"])
+tap("rk_15", pad_x(divider[20][0]), bottom_of(divider[20][0]), bottom_tracks["jump"])
+tap("rk_15", pad_x(rk16[0]), bottom_of(rk16[0]), bottom_tracks["jump"])
 strap(rq1[0], rq0[0])
 joint = divider_slot(24) - 0.5
 box(top, "Metal1", pad_x(rk16[1]), rk16[1][1], joint + WIRE / 2, rk16[1][3])
 box(top, "Metal1", joint - WIRE / 2, rq1[1][1], pad_x(rq1[1]), rq1[1][3])
 vwire("Metal1", joint, rq1[1][1] + WIRE / 2, rk16[1][3] - WIRE / 2)
-drop("rb_q", pad_x(rk16[1]), top_of(rk16[1]), top_tracks["jump"])
+tap("rb_q", pad_x(rk16[1]), top_of(rk16[1]), top_tracks["jump"])
 
 # q switches in their own ring above the q segments
 q_left = joint + WIRE / 2 + 0.15
@@ -297,34 +299,38 @@ q_risers = {"rb_q0": divider_slot(25) - 0.5, "rb_q": pad_x(rq1[1]), "inp": pad_x
 lift(q_risers["rb_q0"], centre(rq0[0])[1], q_tracks["rb_q0"])
 lift(q_risers["inp"], centre(rq0[1])[1], q_tracks["inp"])
 
-# r2 and r1b, r1b in the middle of the r2 units
+# r2 in four groups of four, r1b units among them at 5, 10, 11 and 16, a dummy at each end
+R1B_ROWS = (5, 10, 11, 16)
 rows = []
-for index in range(19):
-    length = 19.09 if index == 9 else 18.59
+for index in range(22):
+    length = 19.09 if index in R1B_ROWS else 18.59
     rows.append(resistor("rhigh", length, slot(index), R2_Y))
-r1b = rows[9]
-r2 = rows[1:9] + rows[10:18]
-for first, second in [(1, 2), (3, 4), (5, 6), (9, 10), (11, 12), (13, 14)]:
-    strap(r2[first][0], r2[second][0])
-for first, second in [(0, 1), (2, 3), (4, 5), (6, 7), (8, 9), (10, 11), (12, 13), (14, 15)]:
-    strap(r2[first][1], r2[second][1])
-for unit in (rows[0], rows[18]):
+groups = [rows[1:5], rows[6:10], rows[12:16], rows[17:21]]
+r2 = [unit for group in groups for unit in group]
+for group in groups:
+    strap(group[0][1], group[1][1])
+    strap(group[1][0], group[2][0])
+    strap(group[2][1], group[3][1])
+for number, (first, second) in enumerate(zip(groups, groups[1:])):
+    net = f"r2_{4 * number + 4}"
+    tap(net, pad_x(first[3][0]), bottom_of(first[3][0]), top_tracks["r2_jump"])
+    tap(net, pad_x(second[0][0]), bottom_of(second[0][0]), top_tracks["r2_jump"])
+for unit in (rows[0], rows[21]):
     x, _ = centre(unit[0])
     box(top, "Metal1", x - 0.5, unit[0][1], x + 0.5, unit[1][3])
     drop("vss", x, bottom_of(unit[0]), top_tracks["vss"])
-drop("r2_jump", pad_x(r2[7][0]), bottom_of(r2[7][0]), top_tracks["r2_jump"])
-drop("r2_jump", pad_x(r2[8][0]), bottom_of(r2[8][0]), top_tracks["r2_jump"])
-drop("vcm", pad_x(r1b[0]), bottom_of(r1b[0]), top_tracks["vcm"])
+for index in R1B_ROWS:
+    tap("r1b_m", pad_x(rows[index][0]), bottom_of(rows[index][0]), top_tracks["r1b_m"])
 
 # out joins the first divider unit to the first r2 unit
 out_x = (max(divider[0][1][0], r2[0][0][0]) + min(divider[0][1][2], r2[0][0][2])) / 2
 vwire("Metal1", out_x, top_of(divider[0][1]), bottom_of(r2[0][0]))
-via(top, "Metal1", "Metal2", out_x, top_tracks["jump"])
+via(top, "Metal1", "Metal2", out_x, top_tracks["jump"], 2, 2)
 reach("out", top_tracks["jump"], out_x)
 reach("out", top_tracks["jump"], 0.4)
 
 inn_x = pad_x(r2[15][0])
-drop("inn", inn_x, bottom_of(r2[15][0]), top_tracks["r2_jump"])
+tap("inn", inn_x, bottom_of(r2[15][0]), top_tracks["r2_jump"])
 reach("inn", top_tracks["r2_jump"], inn_x + 2.0)
 
 # vss along the left edge
@@ -332,7 +338,7 @@ reach("vss", top_tracks["vss"], 0.3)
 via(top, "Metal1", "Metal2", 0.3, top_tracks["vss"])
 
 # k switch group: a beside its replica and b, mirrors next to them
-k_left = slot(19) + 0.5
+k_left = slot(22) + 0.5
 k_base = top_tracks["r2_jump"] + 1.0
 k_below = channel(k_base + TIE + 0.9, ["vss", "ibias", "kb", "osc_enb", "k_nd", "k_gate", "k_fb", "k_vgs", "k_mid",
                                         "vcm", "rb_k", "rb_q"])
@@ -405,12 +411,20 @@ strap(vgs[2][0], vgs[1][0])
 strap(vgs[1][1], vgs[0][1])
 vwire("Metal1", pad_x(vgs[0][0]), bottom_of(vgs[0][0]), STRIP_TOP - 0.2)
 box(top, "Metal1", vgs[3][0][0], vgs[3][0][1], vgs_wire + WIRE / 2, vgs[3][0][3])
-drop("k_vgs", vgs_wire, centre(vgs[3][0])[1], k_below["k_vgs"])
+tap("k_vgs", vgs_wire, centre(vgs[3][0])[1], k_below["k_vgs"])
 
 # upper channel: r1b to the isolation switches, the enables and vcm across
 iso_ring_y = max(max(u[1][3] for u in rows) + 0.7, k_top + 0.9, well_high + 1.2)
 upper = channel(iso_ring_y + TIE + 0.9, ["r1a_x", "a", "vcm", "osc_en", "osc_enb"])
-drop("a", pad_x(r1b[1]), top_of(r1b[1]), upper["a"])
+for index in (5, 16):
+    tap("a", pad_x(rows[index][1]), top_of(rows[index][1]), upper["a"])
+for index in (10, 11):
+    tap("vcm", pad_x(rows[index][1]), top_of(rows[index][1]), upper["vcm"])
+
+# vcm of the inner r1b units down between them
+vcm_drop = (rows[10][1][2] + rows[11][1][0]) / 2
+rise("vcm", vcm_drop, upper["vcm"], cuts=2)
+rise("vcm", vcm_drop, top_tracks["vcm"], cuts=2)
 
 iso_row = Row(TIE + 1.0, upper["osc_enb"] + 0.9, upper, gap=1.2)
 iso_row.add("nmos", "1u", "0.13u", 1, "a", "osc_enb", "r1a_x")    # ron near 1k against 583k of r1a
@@ -443,7 +457,7 @@ for index in range(7):
     box(top, "Metal1", first[0], first[1], second[2], second[3])
 end_x, end_y = centre(r1a[0][0])
 lift(end_x, end_y, upper["r1a_x"])
-via(top, "Metal2", "Metal3", end_x, upper["r1a_x"])
+via(top, "Metal2", "Metal3", end_x, upper["r1a_x"], 2, 2)
 reach("r1a_x", upper["r1a_x"], end_x)
 
 # risers
@@ -462,10 +476,10 @@ for net, levels in {
 }.items():
     for level in levels:
         rise(net, column_x[net], level)
-rise("rb_q0", q_risers["rb_q0"], q_tracks["rb_q0"])
+rise("rb_q0", q_risers["rb_q0"], q_tracks["rb_q0"], cuts=2)
 for net, level in (("rb_q", "jump"), ("inp", "inp")):
-    rise(net, q_risers[net], q_tracks[net])
-    rise(net, q_risers[net], top_tracks[level])
+    rise(net, q_risers[net], q_tracks[net], cuts=2)
+    rise(net, q_risers[net], top_tracks[level], cuts=2)
 
 # ports
 in_pad = r1a[7][0]
@@ -488,4 +502,5 @@ label(top, "Metal2", "vdd", p_right + 0.5, p_below["vdd"] - 0.15, p_right + 1.5,
 label(top, "Metal1", "vss", 20.0, 0.12, 22.0, TIE - 0.12)
 
 finish()
+vwire("Metal3", vcm_drop, top_tracks["vcm"], upper["vcm"], width=1.0)
 write(layout, top)

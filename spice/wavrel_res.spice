@@ -15,11 +15,14 @@ xr1a7 r1a_6 r1a_7 vss rhigh w=2u l=102.77u
 xr1a8 r1a_7 r1a_x vss rhigh w=2u l=102.77u
 
 * input isolation while osc_en is high
-xmiso_s a osc_enb r1a_x vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ron about 1k, under 0.2% of r1a
+xmiso_s a osc_enb r1a_x vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ron 1 to 5k at ss_cold, under 1% of r1a
 xmiso_g r1a_x osc_en vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shunt: carrier 60 dB down at a
 
-* r1b, one unit stretched to 13.6k
-xr1b a vcm vss rhigh w=2u l=19.09u $ same width as the r2 units, so the ratio follows length
+* r1b, four 13.6k units in series-parallel, as wide as the r2 units
+xr1b1 a r1b_m vss rhigh w=2u l=19.09u $ four units halve the mismatch of one
+xr1b2 a r1b_m vss rhigh w=2u l=19.09u
+xr1b3 r1b_m vcm vss rhigh w=2u l=19.09u
+xr1b4 r1b_m vcm vss rhigh w=2u l=19.09u
 
 * r2, 16 units of 13.25k
 xr2_1 out r2_1 vss rhigh w=2u l=18.59u
@@ -73,32 +76,28 @@ xrq0 rb_q0 inp vss rppd w=4u l=11.30u
 xmq1 rb_q q1 rb_q0 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ ron about 80 ohm at tt, 0.5% of q
 xmq0 rb_q0 q0 inp vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* k switch: two channels back to back from a floating replica bias, so that
-* whichever carries the segment current from its own source saturates near 1.2 uA
-* and the segment's resistance rises with amplitude in both half-cycles. the
-* replica current is sourced into k_gate and sunk again from k_mid by matched
-* mirrors, so no dc current enters the divider. kb also carries a vgs/r current
-* that falls with temperature and process speed while ibias rises with them, so the
-* replica current, and with it the amplitude, spreads less over the corners.
-xmk_pass kb osc_en ibias vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes the bias only while osc_en is high
+* k switch
+* the replica current is sourced into k_gate and sunk again from k_mid by matched mirrors,
+* because no dc current may enter the divider.
+xmk_pass kb osc_en ibias vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmk_release kb osc_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmk_ref kb kb vdd vdd sg13_lv_pmos w=9.6u l=2u as=3.264p ad=3.264p ps=19.88u pd=19.88u $ 4.8 source widths: about 0.6 uA to the replica at ss_cold
 xmk_source k_gate kb vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmk_copy k_nd kb vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmk_nd k_nd k_nd vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmk_sink k_mid k_nd vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes the replica current back out of k_mid
+xmk_sink k_mid k_nd vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmk_rep k_gate k_gate k_mid vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of each channel, source on the shared node
 xmk_feed k_fb kb vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ feeds the vgs reference from kb, so it runs only while osc_en is high
 xmk_vgs k_fb k_vgs vss vss sg13_lv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ weak inversion: vgs 0.32 V at ss_cold, 0.14 V at ff_hot
-xmk_follow kb k_fb k_vgs vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ holds k_vgs at that vgs and takes its current from kb
+xmk_follow kb k_fb k_vgs vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xrk_vgs1 k_vgs rk_vgs1 vss rppd w=0.5u l=90u $ 185k in all: 1.6 uA at ss_cold against 1.06 uA of ibias
 xrk_vgs2 rk_vgs1 rk_vgs2 vss rppd w=0.5u l=90u
 xrk_vgs3 rk_vgs2 rk_vgs3 vss rppd w=0.5u l=90u
 xrk_vgs4 rk_vgs3 vss vss rppd w=0.5u l=90u
 xmk_fb_off k_fb osc_enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ k_fb would float while the feed is off and let the follower leak from vdd
 xmk_off k_gate osc_enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmk_tie k_mid osc_enb vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds the shared node while the switch is off
+xmk_tie k_mid osc_enb vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmk_a rb_k k_gate k_mid vss sg13_lv_nmos w=6.8u l=1u ng=2 as=2.312p ad=1.292p ps=14.96u pd=7.56u $ 1.7 replica widths: pair about 80k at ss_cold, so q is near -20 there with r1a open
-xmk_b rb_q k_gate k_mid vss sg13_lv_nmos w=6.8u l=1u ng=2 as=2.312p ad=1.292p ps=14.96u pd=7.56u $ matches xmk_a
+xmk_b rb_q k_gate k_mid vss sg13_lv_nmos w=6.8u l=1u ng=2 as=2.312p ad=1.292p ps=14.96u pd=7.56u
 
 .ends wavrel_res

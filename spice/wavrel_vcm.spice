@@ -3,7 +3,7 @@
 * bias mirror
 xbias ibias ibias vdd vdd sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ mirror unit at 5 uA, low overdrive
 xtail tail ibias vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ two units, 10 uA
-xsource vcm ibias vdd vdd sg13_lv_pmos w=70u l=2u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u $ seven units, 35 uA covers the 25 uA peak return
+xsource vcm ibias vdd vdd sg13_lv_pmos w=70u l=2u ng=7 as=14.8p ad=14.8p ps=82.96u pd=82.96u $ seven units, 35 uA against about 5.5 uA of return at 400 mVpp
 
 * divider
 xdivtop1 vdd div1 vss rhigh w=0.5u l=135u b=0 $ 440k unit, three draw about 0.9 uA
