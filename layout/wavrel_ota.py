@@ -13,9 +13,8 @@ TRUNK = 1.0
 TRUNK_PITCH = 2.0
 CLEAR = 1.5            # devices to their ring
 CC_SIDE = 80.0         # miller cc, 9.6 pf
-RC_LENGTH = 24.0
-RZ_LENGTH = 10.0
-MIRROR_LENGTH = 2.5
+RZ_LENGTH = 8.0
+MIRROR_LENGTH = 8.0
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
@@ -167,26 +166,13 @@ def main():
 
     # nmos mirror, two rows of xm3 (A) and xm4 (B), sources shared
     mirror = []
-    for k, pattern in enumerate(["BAB", "ABA"]):
+    for k, pattern in enumerate(["BAAB", "ABBA"]):
         row = Row(top, "nmos", MIRROR_LENGTH, 0.0, k * PITCH)
         for letter in pattern:
-            row.unit(2, "vss", "x1" if letter == "A" else "s4", "x1")
+            row.unit(2, "vss", "d1" if letter == "A" else "o1", "d1")
         mirror.append(row)
 
-    # xm4c, one diffusion
-    cascode = Row(top, "nmos", 1.0, 0.0, 2 * PITCH)
-    for _ in range(20):
-        cascode.unit(2, "s4", "o1", "d1")
-
-    # xrc along the row, a metal1 tab at its x1 end for 2 by 2 cuts
-    rc_x = cascode.end + 2.0
-    rc_y = cascode.y + 3.65
-    place(top, device(layout, "rppd", w="1u", l=f"{RC_LENGTH:g}u"), rc_x, rc_y, rotation=3)
-    rc_left = (rc_x - 0.43, rc_x - 0.13)
-    rc_right = (rc_x + RC_LENGTH + 0.13, rc_x + RC_LENGTH + 0.43)
-    rc_tab = (rc_right[0], rc_right[0] + 0.96)
-
-    nmos_ring = around([r.extent() for r in mirror + [cascode]] + [(rc_x - 0.61, rc_y - 1.2, rc_tab[1] + 0.2, rc_y + 0.2)])
+    nmos_ring = around([r.extent() for r in mirror])
     ring(top, "ptap1", *nmos_ring)
 
     # input pair in common centroid, xm1 as A and xm2 as B, ABBA rows over BAAB rows with dummies at the ends
@@ -230,8 +216,7 @@ def main():
     left_edge = min(nmos_ring[0], pair_ring[0], bias_ring[0]) - 2.0 - TRUNK
     right_edge = max(nmos_ring[2], pair_ring[2], bias_ring[2]) + 2.0
     west = {net: left_edge - k * TRUNK_PITCH for k, net in enumerate(["tail", "inn", "inp", "ibias", "vdd"])}
-    west.update({"s4": west["inn"]})
-    east = {net: right_edge + k * TRUNK_PITCH for k, net in enumerate(["x1", "d1", "o1", "vss", "out"])}
+    east = {net: right_edge + k * TRUNK_PITCH for k, net in enumerate(["d1", "o1", "vss", "out"])}
     reach = {}
 
     def connect(net, y1, y2, side):
@@ -240,37 +225,16 @@ def main():
         low, high = reach.get((net, side), (y1, y2))
         reach[(net, side)] = (min(low, y1), max(high, y2))
 
-    # mirror rows, vss and x1 east, vss tied to the ring, s4 west, gates east
+    # mirror rows, everything east, vss tied to the ring
     for row in mirror:
         y1, y2 = row.track("vss", 0.15, 1.35, right=east["vss"] + TRUNK)
         tie(top, nmos_ring[2] - 1.0, y1, y2)
         connect("vss", y1, y2, "east")
-        y1, y2 = row.track("x1", 1.85, 3.05, right=east["x1"] + TRUNK)
-        connect("x1", y1, y2, "east")
-        y1, y2 = row.track("s4", 3.55, 4.75, left=west["s4"])
-        connect("s4", y1, y2, "west")
-        _, (y1, y2) = row.gate_line("top", "x1", right=east["x1"] + TRUNK)
-        connect("x1", y1, y2, "east")
-
-    # cascode row, sources west, x1 from the far end of xrc, o1 and the d1 gates east
-    y1, y2 = cascode.track("s4", 0.15, 2.25, left=west["s4"])
-    connect("s4", y1, y2, "west")
-    y1, y2 = 2.75 + cascode.y, 3.55 + cascode.y
-    box(top, "Metal1", rc_right[0], y1, rc_tab[1], rc_y - 0.02)
-    box(top, "Metal2", rc_right[0], y1, east["x1"] + TRUNK, y2)
-    cuts(top, "Via1", rc_tab[0], y1, rc_tab[1], y2)
-    connect("x1", y1, y2, "east")
-    y1, y2 = cascode.track("o1", 4.05, 4.85, right=east["o1"] + TRUNK)
-    connect("o1", y1, y2, "east")
-    (line_left, _), (y1, y2) = cascode.gate_line("top", "d1", right=east["d1"] + TRUNK)
-    connect("d1", y1, y2, "east")
-    line_y = cascode.level("top", 0.22, 0.48)
-    box(top, "Metal1", line_left, line_y[0], rc_left[1], line_y[1])
-    box(top, "Metal1", rc_left[0], rc_y - 0.98, rc_left[1], line_y[1])
-    d1_tab = (rc_left[0], cascode.y + FINGER + 0.06, rc_left[0] + 0.96, cascode.y + FINGER + 0.82)
-    box(top, "Metal1", *d1_tab)
-    box(top, "Metal2", *d1_tab)
-    cuts(top, "Via1", *d1_tab)
+        for net, low, high in [("d1", 1.85, 3.05), ("o1", 3.55, 4.75)]:
+            y1, y2 = row.track(net, low, high, right=east[net] + TRUNK)
+            connect(net, y1, y2, "east")
+        _, (y1, y2) = row.gate_line("top", "d1", right=east["d1"] + TRUNK)
+        connect("d1", y1, y2, "east")
 
     # pair rows, tail west and tied to the ring, drains east, gates west
     for row in pair:
@@ -301,7 +265,7 @@ def main():
     # xm6 in its own ring east of the trunks, xrz under it and cc beyond
     stage_x = east["out"] + TRUNK + 2.0 + CLEAR + 1.0 + 0.31
     stage = Row(top, "nmos", 1.0, stage_x, mirror[1].y)
-    stage.unit(2, "vss", "out", "o1")
+    stage.unit(6, "vss", "out", "o1")
     stage_ring = around([stage.extent()])
     ring(top, "ptap1", *stage_ring)
     y1, y2 = stage.track("vss", 0.3, 2.2, left=east["vss"])
@@ -324,7 +288,7 @@ def main():
     connect("o1", foot[1], foot[3], "east")
 
     # cz up a stack from the head to a metal5 pad, then topvia1 to a topmetal1 strip into the top plate
-    pad = (head[0] - 0.5, head[1], head[0] + 1.5, head[1] + 2.0)
+    pad = (head[0] - 0.5, head[1], head[0] + 2.1, head[1] + 2.6)
     box(top, "Metal1", head[0], head[1], head[0] + 0.96, head[3])
     stack(top, "Metal1", "Metal5", head[0], head[1], head[0] + 0.96, head[3])
     stack(top, "Metal5", "TopMetal1", *pad)
