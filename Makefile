@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/wavrel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := trim thd noise idle chain loop vcm_loop startup osc osc_first model_ac model logic flow
+BENCHES := trim thd noise idle chain loop vcm_loop startup psrr osc osc_first model_ac model logic flow
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 DRAWN := wavrel_ota wavrel_res wavrel_cmain
