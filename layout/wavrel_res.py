@@ -20,8 +20,8 @@ K_SIZES = {
     "xmk_fb_off": ("0.3u", "0.13u", 1),
     "xmk_off": ("0.3u", "0.13u", 1),
     "xmk_tie": ("0.3u", "0.13u", 1),
-    "xmk_a": ("6.8u", "1u", 2),
-    "xmk_b": ("6.8u", "1u", 2),
+    "xmk_a": ("8.5u", "1u", 2),
+    "xmk_b": ("8.5u", "1u", 2),
 }
 INVERTER = {"xmn_en": ("0.15u", "0.13u", 1), "xmp_en": ("0.3u", "0.13u", 1)}
 SIZES = {**K_SIZES, **INVERTER}

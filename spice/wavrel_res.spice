@@ -97,7 +97,7 @@ xrk_vgs4 rk_vgs3 vss vss rppd w=0.5u l=90u
 xmk_fb_off k_fb osc_enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ k_fb would float while the feed is off and let the follower leak from vdd
 xmk_off k_gate osc_enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmk_tie k_mid osc_enb vcm vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmk_a rb_k k_gate k_mid vss sg13_lv_nmos w=6.8u l=1u ng=2 as=2.312p ad=1.292p ps=14.96u pd=7.56u $ 1.7 replica widths: pair about 80k at ss_cold, so q is near -20 there with r1a open
-xmk_b rb_q k_gate k_mid vss sg13_lv_nmos w=6.8u l=1u ng=2 as=2.312p ad=1.292p ps=14.96u pd=7.56u
+xmk_a rb_k k_gate k_mid vss sg13_lv_nmos w=8.5u l=1u ng=2 as=2.89p ad=1.615p ps=18.36u pd=9.26u $ 2.1 replica widths: pair about 64k at ss_cold, q near -12 with r1a open, so a slow mismatch sample still builds up
+xmk_b rb_q k_gate k_mid vss sg13_lv_nmos w=8.5u l=1u ng=2 as=2.89p ad=1.615p ps=18.36u pd=9.26u
 
 .ends wavrel_res
