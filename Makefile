@@ -17,9 +17,9 @@ spice/wavrel_trim.spice: scripts/gen_trim.tcl
 	tclsh scripts/gen_trim.tcl > $@
 
 # the section's model; every bench that simulates it compiles its own copy into its run folder
-model: build/model/wavrel_section.osdi
+model: build/model/wavrel.osdi
 
-build/model/wavrel_section.osdi: model/wavrel_section.va
+build/model/wavrel.osdi: model/wavrel.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 

@@ -7,7 +7,6 @@ namespace eval flow {
     variable stage [file join ihp-sg13g2 wavrel_cal base]
 }
 
-# one tool run under a time limit, logged beside the bench's other files
 proc flow::step {name seconds args} {
     set log [file join [dir] $name.log]
     if {[catch {exec timeout $seconds {*}$args > $log 2>@1} message options]} {
@@ -47,16 +46,21 @@ proc flow::main {} {
     }
     set worst [wavrel::flow::worst_slacks $timing]
 
-    figure route_violations [dict get $route violations]
+    # antenna nets are routing violations as well
+    figure drc_violations [dict get $route violations]
     figure antenna_nets [dict get $route antenna_nets]
+    figure route_violations [expr {[dict get $route violations] + [dict get $route antenna_nets]}]
     figure setup_slack_ns [dict get $worst setup_ns]
     figure hold_slack_ns [dict get $worst hold_ns]
+    set limits 0
     foreach report $timing {
         set corner [dict get $report corner]
         figure setup_slack_${corner}_ns [dict get $report setup_ns]
         figure hold_slack_${corner}_ns [dict get $report hold_ns]
         figure limit_violations_$corner [dict get $report limit_violations]
+        incr limits [dict get $report limit_violations]
     }
+    figure limit_violations $limits
     figure cell_count [dict get [lindex $timing 0] cells]
     figure area_um2 [dict get $area area_um2]
     figure utilization_pct [dict get $area utilization_pct]

@@ -9,7 +9,6 @@ namespace eval logic {
     variable checks {fail within_us f0_pct near code trials runs done_rises}
 }
 
-# icarus reset test: every output on every clock edge after reset, counted when unknown
 proc logic::reset_test {} {
     variable root
     set image [file join [dir] logic_reset.vvp]
@@ -25,7 +24,7 @@ proc logic::reset_test {} {
     close $file
 
     set values {}
-    foreach name {edges_checked calibrations_finished timeouts reset_value_errors unknown_outputs} {
+    foreach name {edges_checked calibrations_finished timeouts reset_value_errors state_errors held_start_runs missed_starts unknown_outputs} {
         set found [regexp -all -inline -line "^$name = (\[0-9\]+)\$" $output]
         if {[llength $found] != 2} {
             error "wavrel: the reset testbench printed [expr {[llength $found] / 2}] lines of $name, not one"
@@ -91,7 +90,6 @@ proc logic::best {params} {
     return $best
 }
 
-# every expectation of a case against its result, as a list of misses
 proc logic::judge {case result} {
     set expect [dict get $case expect]
     set params [dict get $case params]
@@ -155,14 +153,17 @@ proc logic::main {} {
     variable root
     set reset [reset_test]
     figure reset_edges_checked [dict get $reset edges_checked]
-    figure reset_value_errors [dict get $reset reset_value_errors]
+    set failures 0
+    foreach name {reset_value_errors state_errors held_start_runs missed_starts} {
+        figure $name [dict get $reset $name]
+        incr failures [dict get $reset $name]
+    }
     figure unknown_outputs [dict get $reset unknown_outputs]
 
     set paths [lsort [glob -nocomplain -directory [file join $root tests cases logic] *.case]]
     if {![llength $paths]} {
         error "wavrel: no cases in tests/cases/logic"
     }
-    set failures 0
     foreach path $paths {
         set name [file rootname [file tail $path]]
         set case [read_case $path]

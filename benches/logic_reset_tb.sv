@@ -18,7 +18,11 @@ module logic_reset_tb;
     integer edges = 0;
     integer finished = 0;
     integer timeouts = 0;
-    logic   released = 1'b0;
+    integer state_errors = 0;
+    integer held_start_runs = 0;
+    integer missed_starts = 0;
+    logic   checking = 1'b0;
+    logic   held = 1'b0;
     logic   running = 1'b1;
 
     wavrel_cal dut (
@@ -42,13 +46,13 @@ module logic_reset_tb;
     task automatic check(input string name, input logic [7:0] value);
         if ($isunknown(value)) begin
             unknown = unknown + 1;
-            $display("%0t ns: %s is %b", $realtime, name, value);
+            $display("%0.3f us: %s is %b", $realtime / 1000.0, name, value);
         end
     endtask
 
-    // every output on both clock edges once reset has first been released
+    // every output on both clock edges, from a few clocks into the first reset
     always @(clk) begin
-        if (released) begin
+        if (checking) begin
             edges = edges + 1;
             check("trim", trim);
             check("osc_en", {7'd0, osc_en});
@@ -57,6 +61,16 @@ module logic_reset_tb;
             check("fail", {7'd0, fail});
             if (!rst_n && {trim, osc_en, busy, done, fail} !== {8'd128, 4'b0000})
                 wrong_reset = wrong_reset + 1;
+            if ((osc_en && !busy) || (busy && done))
+                state_errors = state_errors + 1;
+        end
+    end
+
+    // a start level that was high at reset release must not launch a calibration
+    always @(posedge busy or posedge osc_en) begin
+        if (held) begin
+            held_start_runs = held_start_runs + 1;
+            $display("%0.3f us: a calibration started from a start held high through reset", $realtime / 1000.0);
         end
     end
 
@@ -66,11 +80,12 @@ module logic_reset_tb;
             timeouts = timeouts + 1;
     end
 
+    // start lands anywhere in the clock period, also inside the capture window
     task automatic pulse_start(input int cycles);
         @(negedge clk);
-        #($unsigned($random(seed)) % 20);
+        #(($unsigned($random(seed)) % 1250) / 10.0);
         start = 1'b1;
-        repeat (cycles) @(negedge clk);
+        #(cycles * 2 * CLK_HALF);
         start = 1'b0;
     endtask
 
@@ -83,11 +98,47 @@ module logic_reset_tb;
         end
     endtask
 
-    initial begin
-        #(1013.7);
+    task automatic expect_launch;
+        int count;
+        count = 0;
+        while (busy !== 1'b1 && count < 8) begin
+            @(posedge clk);
+            count = count + 1;
+        end
+        if (busy !== 1'b1) begin
+            missed_starts = missed_starts + 1;
+            $display("%0.3f us: start rose with the block idle, but busy did not follow", $realtime / 1000.0);
+        end
+    endtask
+
+    // start high through a reset, held for 40 us after the release, then a fresh pulse
+    task automatic held_through_reset(input int reset_ns);
+        start = 1'b1;
+        rst_n = 1'b0;
+        #(reset_ns);
+        held = 1'b1;
         rst_n = 1'b1;
-        #(0.1);
-        released = 1'b1;
+        repeat (320) @(negedge clk);
+        start = 1'b0;
+        repeat (8) @(negedge clk);
+        held = 1'b0;
+        pulse_start(2);
+        expect_launch();
+    endtask
+
+    initial begin
+        #(300);
+        checking = 1'b1;
+
+        // first release with start already high
+        start = 1'b1;
+        #(713.7);
+        held = 1'b1;
+        rst_n = 1'b1;
+        repeat (320) @(negedge clk);
+        start = 1'b0;
+        repeat (8) @(negedge clk);
+        held = 1'b0;
 
         for (int round = 0; round < ROUNDS; round = round + 1) begin
             #(1000 + $unsigned($random(seed)) % 20000);
@@ -98,13 +149,18 @@ module logic_reset_tb;
                 pulse_start(40000);
             end else begin
                 pulse_start(1 + $unsigned($random(seed)) % 4);
+                expect_launch();
             end
 
             // a second start while busy, which must be ignored
             #(50000 + $unsigned($random(seed)) % 200000);
             pulse_start(1);
 
-            // reset in the middle of the search
+            // reset in the middle of the search, once with start held high through it
+            if (round == 4) begin
+                #(300000 + $unsigned($random(seed)) % 1000000);
+                held_through_reset(200 + $unsigned($random(seed)) % 2000);
+            end
             if (round == 3 || round == 6) begin
                 #(400000 + $unsigned($random(seed)) % 1500000);
                 rst_n = 1'b0;
@@ -121,6 +177,9 @@ module logic_reset_tb;
         $display("calibrations_finished = %0d", finished);
         $display("timeouts = %0d", timeouts);
         $display("reset_value_errors = %0d", wrong_reset);
+        $display("state_errors = %0d", state_errors);
+        $display("held_start_runs = %0d", held_start_runs);
+        $display("missed_starts = %0d", missed_starts);
         $display("unknown_outputs = %0d", unknown);
         $finish;
     end

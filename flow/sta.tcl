@@ -29,12 +29,27 @@ set_timing_derate -late 1.05
 # reports
 puts "corner $corner"
 report_units
-report_parasitic_annotation
+report_parasitic_annotation -report_unannotated
+
+# the clock tree's dummy loads drive no net, so they have no parasitics to annotate
+foreach pin [get_pins -hierarchical *] {
+    if {[get_property $pin direction] ne "output"} {
+        continue
+    }
+    set net [$pin net]
+    if {$net eq "NULL" || (![llength [get_pins -quiet -of_objects $net -filter "direction == input"]]
+            && ![llength [get_ports -quiet -of_objects $net]])} {
+        puts "unloaded driver [get_full_name $pin]"
+    }
+}
 check_setup -verbose
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_tns -digits 4
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "max slew violations [sta::max_slew_violation_count]"
+puts "max capacitance violations [sta::max_capacitance_violation_count]"
+puts "max fanout violations [sta::max_fanout_violation_count]"
 puts "cells [llength [get_cells *]]"
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4

@@ -11,6 +11,7 @@ set_output_delay $io_delay -clock clk [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs -no_clocks]
 set_load 0.02 [all_outputs]
 
-# osc comes from the squarer with no phase relation to clk, and only the
-# two-stage synchroniser samples it
+# osc and start have no phase relation to clk, and only their two-stage
+# synchronisers sample them
 set_false_path -from [get_ports osc]
+set_false_path -from [get_ports start]

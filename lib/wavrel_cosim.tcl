@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require wavrel_bench
+package require wavrel_model
 package provide wavrel_cosim 1.0
 
 namespace eval wavrel::cosim {
@@ -56,7 +57,7 @@ proc wavrel::cosim::Build {circuit} {
         dict set built $dir logic 1
     }
     if {$circuit eq "model" && ![dict exists $built $dir model]} {
-        Exec openvaf openvaf [file join $root model wavrel_section.va] -o [file join $dir wavrel_section.osdi]
+        wavrel::model_osdi $dir
         dict set built $dir model 1
     }
 }
@@ -69,7 +70,6 @@ proc wavrel::cosim::Pwl {points} {
     return "$text )"
 }
 
-# reset and start waveforms, with 2 ns edges
 proc wavrel::cosim::Controls {vdd reset} {
     variable release
     variable start
@@ -122,11 +122,8 @@ proc wavrel::cosim::Body {name params input reset stop circuit} {
     lappend lines "rsrc src in 1k" "cadc out 0 5p" "eq1 q1 0 vdd 0 1" "eq0 q0 0 vdd 0 0"
 
     if {$circuit eq "model"} {
-        set model ".model wavrel_va wavrel_section"
-        dict for {key value} $params {
-            append model " $key=$value"
-        }
-        lappend lines $model "Nsection vdd 0 in out trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc wavrel_va"
+        set nodes [lmap pin [wavrel::model_pins] {expr {$pin eq "vss" ? 0 : $pin}}]
+        lappend lines [wavrel::model_card wavrel_va $params] "Nwavrel [join $nodes] wavrel_va"
     } else {
         lappend lines [wavrel::bench::dut]
     }
@@ -150,7 +147,7 @@ proc wavrel::cosim::Body {name params input reset stop circuit} {
     # the run ends once done rises after the last start
     lappend lines ".control"
     if {$circuit eq "model"} {
-        lappend lines "pre_osdi wavrel_section.osdi"
+        lappend lines "pre_osdi wavrel.osdi"
     }
     lappend lines \
         "set num_threads=1" \
@@ -344,7 +341,6 @@ proc wavrel::cosim::Final {record name} {
     return $value
 }
 
-# times where a signal goes from 0 to 1, or from 1 to 0 with to = 0
 proc wavrel::cosim::Edges {record name {to 1}} {
     set edges {}
     set last ""

@@ -20,7 +20,6 @@ proc wavrel::flow::Slurp {path} {
     return $text
 }
 
-# the one line that matches pattern, with its first group
 proc wavrel::flow::Single {path text pattern what} {
     set matches [regexp -all -inline -line $pattern $text]
     set count [expr {[llength $matches] / 2}]
@@ -80,7 +79,14 @@ proc wavrel::flow::route {report log} {
         wavrel::Fail "$report lists $count violations, but $log ends with $logged"
     }
 
-    set antennas [regexp -all -inline -line {ANT-0002\] Found ([0-9]+) net violations} $text]
+    # the antenna check runs after global and after detailed routing, and the last one counts
+    set antennas {}
+    foreach line [regexp -all -inline -line {^.*ANT-0002\].*$} $text] {
+        if {![regexp {ANT-0002\] Found ([0-9]+) net violations\.?\s*$} $line - nets]} {
+            wavrel::Fail "$log: unreadable antenna line [list [string trim $line]]"
+        }
+        lappend antennas $nets
+    }
     if {![llength $antennas]} {
         wavrel::Fail "$log has no antenna check"
     }
@@ -124,11 +130,53 @@ proc wavrel::flow::sta_report {path} {
             incr limits
         }
     }
-    dict set result limit_violations $limits
+
+    # sta.tcl prints the count of each limit check, which must agree with the violators listed
+    set counted 0
+    foreach check {slew capacitance fanout} {
+        set value [Single $path $text "^max $check violations\\s+(\\S+)\\s*\$" "max $check violations"]
+        if {![string is digit -strict $value]} {
+            wavrel::Fail "$path: max $check violations is [list $value], not a count"
+        }
+        incr counted [scan $value %d]
+    }
+    if {$counted != $limits} {
+        wavrel::Fail "$path counts $counted limit violations but lists $limits"
+    }
+    dict set result limit_violations $counted
+
+    # every driver must carry its parasitics from the spef, except one that drives no load
+    set total [Single $path $text {^Found (\S+) unannotated drivers\.\s*$} "unannotated drivers"]
+    if {![string is digit -strict $total]} {
+        wavrel::Fail "$path: [list $total] unannotated drivers is not a count"
+    }
+    set lines [split $text \n]
+    set index [lsearch -regexp $lines {^Found \S+ unannotated drivers\.}]
+    set listed {}
+    foreach line [lrange $lines $index+1 end] {
+        if {![regexp {^\s+(\S+)\s*$} $line - pin]} {
+            break
+        }
+        lappend listed $pin
+    }
+    if {[llength $listed] != $total} {
+        wavrel::Fail "$path lists [llength $listed] of its $total unannotated drivers"
+    }
+    set unloaded [lmap {- pin} [regexp -all -inline -line {^unloaded driver (\S+)\s*$} $text] {set pin}]
+    set loaded [lmap pin $listed {expr {$pin in $unloaded ? [continue] : $pin}}]
+    if {[llength $loaded]} {
+        wavrel::Fail "$path: [llength $loaded] unannotated drivers with loads ([join $loaded {, }])"
+    }
+    set partial [Single $path $text {^Found (\S+) partially unannotated drivers\.\s*$} "partially unannotated drivers"]
+    if {![string is digit -strict $partial]} {
+        wavrel::Fail "$path: [list $partial] partially unannotated drivers is not a count"
+    }
+    if {$partial != 0} {
+        wavrel::Fail "$path: $partial partially unannotated drivers in the parasitic annotation"
+    }
     return $result
 }
 
-# worst setup and hold over the corners' reports, each with its corner
 proc wavrel::flow::worst_slacks {reports} {
     if {[llength $reports] < 1} {
         wavrel::Fail "no corner to judge"
@@ -147,7 +195,6 @@ proc wavrel::flow::worst_slacks {reports} {
     return $result
 }
 
-# report_design_area in the flow's final log
 proc wavrel::flow::design_area {log} {
     variable number
 

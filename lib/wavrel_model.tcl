@@ -58,7 +58,6 @@ proc wavrel::model_centre {r_eff c_fixed c_unit code} {
     expr {1.0 / (2.0 * $::wavrel::pi * $r_eff * ($c_fixed + $code * $c_unit))}
 }
 
-# the code whose centre frequency is nearest the target, inside lo to hi
 proc wavrel::code_for {fit target lo hi} {
     set target [Scalar target $target]
     if {$target <= 0} {
@@ -106,7 +105,6 @@ proc wavrel::edge_check {times out vcm osc threshold t_from} {
     dict create expected $periods seen $seen from $from to $to
 }
 
-# largest excursion of a record from its value at an edge, within a window after it
 proc wavrel::kick_size {times values t_edge window} {
     CheckRecord $times $values
     set t_edge [Scalar t_edge $t_edge]
@@ -130,12 +128,12 @@ proc wavrel::kick_size {times values t_edge window} {
 }
 
 namespace eval wavrel {
-    variable model_source [file normalize [file join [file dirname [info script]] .. model wavrel_section.va]]
-    variable model_parameters {r_eff c_fixed c_unit q_mid q_step gain_db ratio q_osc amplitude kick isolation r_in r_out idd v_logic v_square v_offset}
-    namespace export model_osdi model_card
+    variable model_source [file normalize [file join [file dirname [info script]] .. model wavrel.va]]
+    variable model_parameters {r_eff c_fixed c_unit q_mid q_step gain_db ratio q_osc amplitude kick isolation r_in r_out r_vcm idd v_logic v_square v_offset}
+    namespace export model_osdi model_card model_pins
 }
 
-# the model compiled into a run's own folder, so that every run simulates the source as it is
+# the model is compiled into each run's own folder, so that a run never simulates an older build
 proc wavrel::model_osdi {folder} {
     variable model_source
     if {![file isfile $model_source]} {
@@ -144,7 +142,7 @@ proc wavrel::model_osdi {folder} {
     if {[catch {exec which openvaf}]} {
         Fail "openvaf is not on the PATH"
     }
-    set target [file join [file normalize $folder] wavrel_section.osdi]
+    set target [file join [file normalize $folder] wavrel.osdi]
     if {[catch {exec openvaf $model_source -o $target 2>@1} message] || ![file isfile $target]} {
         Fail "openvaf failed on $model_source: $message"
     }
@@ -153,14 +151,42 @@ proc wavrel::model_osdi {folder} {
 
 proc wavrel::model_card {name parameters} {
     variable model_parameters
-    set words [list .model $name wavrel_section]
+    set words [list .model $name wavrel]
     dict for {key value} $parameters {
         if {$key ni $model_parameters} {
-            Fail "wavrel_section has no parameter [list $key]"
+            Fail "the model wavrel has no parameter [list $key]"
         }
         lappend words "$key=[format %.9g [Scalar $key $value]]"
     }
     return [join $words]
+}
+
+proc wavrel::model_pins {{source ""}} {
+    variable model_source
+    if {$source eq ""} {
+        set source $model_source
+    }
+    if {![file isfile $source]} {
+        Fail "no model source at $source"
+    }
+    set file [open $source]
+    set text [read $file]
+    close $file
+    set modules [regexp -all -inline {(?:^|\n)\s*module\s+(\w+)\s*\(([^)]*)\)\s*;} $text]
+    if {[llength $modules] != 3} {
+        Fail "$source declares [expr {[llength $modules] / 3}] modules, exactly 1 is needed"
+    }
+    lassign $modules - name ports
+    if {$name ne "wavrel"} {
+        Fail "$source declares the module $name, not wavrel"
+    }
+    set pins [lmap port [split $ports ,] {string trim $port}]
+    foreach pin $pins {
+        if {![regexp {^\w+$} $pin]} {
+            Fail "$source: unreadable port [list $pin]"
+        }
+    }
+    return $pins
 }
 
 # growth rate of an oscillation about a centre value, from the peak of each half period;

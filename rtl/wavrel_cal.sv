@@ -17,10 +17,11 @@ module wavrel_cal #(
 );
 
     localparam logic [7:0]  POWER_ON_CODE = 8'd128;
-    localparam logic [13:0] FIRST_SETTLE  = 14'd4096;
-    localparam logic [13:0] SETTLE        = 14'd512;
+    // the first wait and time-out cover the slowest build-up at code 128 under mismatch
+    localparam logic [13:0] FIRST_SETTLE  = 14'd6144;
+    localparam logic [13:0] SETTLE        = 14'd256;
     localparam logic [13:0] TIMEOUT       = 14'd8192;
-    localparam logic [13:0] FIRST_TIMEOUT = 14'd8192;
+    localparam logic [13:0] FIRST_TIMEOUT = 14'd10240;
     localparam logic [3:0]  LAST_PERIOD   = 4'd15;
     localparam logic [13:0] TARGET_COUNT  = 14'(TARGET);
     localparam logic [13:0] NO_ERROR      = 14'h3fff;
@@ -29,7 +30,7 @@ module wavrel_cal #(
 
     state_t      state;
     logic        osc_meta, osc_sync, osc_last;
-    logic        start_last;
+    logic        start_meta, start_sync, start_last;
     logic        first;
     logic        neighbours;
     logic [2:0]  bit_index;
@@ -51,7 +52,7 @@ module wavrel_cal #(
     logic [7:0]  chosen;
 
     assign rise     = osc_sync & ~osc_last;
-    assign launch   = start & ~start_last;
+    assign launch   = start_sync & ~start_last;
     assign complete = state == COUNT && rise && periods == LAST_PERIOD;
     assign measured = count + 14'd1;
     assign error    = measured > TARGET_COUNT ? measured - TARGET_COUNT : TARGET_COUNT - measured;
@@ -70,23 +71,30 @@ module wavrel_cal #(
             chosen = centre;
     end
 
-    // osc synchroniser
+    // synchronisers
+    // the start stages reset high, so a start already high at reset release is no edge and
+    // a calibration needs start to fall and rise again
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            osc_meta <= 1'b0;
-            osc_sync <= 1'b0;
-            osc_last <= 1'b0;
+            osc_meta   <= 1'b0;
+            osc_sync   <= 1'b0;
+            osc_last   <= 1'b0;
+            start_meta <= 1'b1;
+            start_sync <= 1'b1;
+            start_last <= 1'b1;
         end else begin
-            osc_meta <= osc;
-            osc_sync <= osc_meta;
-            osc_last <= osc_sync;
+            osc_meta   <= osc;
+            osc_sync   <= osc_meta;
+            osc_last   <= osc_sync;
+            start_meta <= start;
+            start_sync <= start_meta;
+            start_last <= start_sync;
         end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= IDLE;
-            start_last <= 1'b0;
             trim       <= POWER_ON_CODE;
             osc_en     <= 1'b0;
             busy       <= 1'b0;
@@ -105,7 +113,6 @@ module wavrel_cal #(
             count      <= 14'd0;
             periods    <= 4'd0;
         end else begin
-            start_last <= start;
             timer      <= timer + 14'd1;
             count      <= count + 14'd1;
 

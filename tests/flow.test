@@ -52,6 +52,10 @@ test route-no-antenna {a log without the antenna check} -body {
     wavrel::flow::route [case drc_clean.rpt] [case route_no_antenna.log]
 } -returnCodes error -match glob -result {*no antenna check}
 
+test route-antenna-garbled {an antenna count that is not a number} -body {
+    wavrel::flow::route [case drc_clean.rpt] [case route_antenna_garbled.log]
+} -returnCodes error -match glob -result {*unreadable antenna line*1O net violations*}
+
 test route-missing {a report that is not there} -body {
     wavrel::flow::route [case drc_none.rpt] [case route_clean.log]
 } -returnCodes error -match glob -result {wavrel: no such file:*drc_none.rpt}
@@ -65,6 +69,46 @@ test sta-slow {the slow corner's slacks and cell count} -body {
 test sta-violated {a negative slack and two broken limits, the slack line not counted} -body {
     sta sta_violated.log
 } -result {corner slow setup_ns -1.25 hold_ns 0.031 cells 212 limit_violations 2}
+
+test sta-fanout {a fanout violation alone} -body {
+    dict get [sta sta_fanout.log] limit_violations
+} -result 1
+
+test sta-limits-garbled {a limit count that is not a number} -body {
+    sta sta_limits_garbled.log
+} -returnCodes error -match glob -result {*max capacitance violations is two, not a count}
+
+test sta-no-limits {a report without the limit counts} -body {
+    sta sta_no_limits.log
+} -returnCodes error -match glob -result {*has 0 lines of max slew violations, exactly 1 is needed}
+
+test sta-limits-disagree {two slew violators listed against a count of one} -body {
+    sta sta_limits_disagree.log
+} -returnCodes error -match glob -result {*counts 1 limit violations but lists 2}
+
+test sta-unloaded {unannotated drivers that drive no load, as the clock tree's dummy loads} -body {
+    dict get [sta sta_unloaded.log] setup_ns
+} -result 98.363
+
+test sta-unannotated {unannotated drivers with loads fail the report} -body {
+    sta sta_unannotated.log
+} -returnCodes error -match glob -result {*: 2 unannotated drivers with loads (_214_/X, _305_/Y)}
+
+test sta-unannotated-short {a list of unannotated drivers shorter than its count} -body {
+    sta sta_unannotated_short.log
+} -returnCodes error -match glob -result {*lists 2 of its 3 unannotated drivers}
+
+test sta-partially-unannotated {a partially unannotated driver fails the report} -body {
+    sta sta_partially_unannotated.log
+} -returnCodes error -match glob -result {*: 1 partially unannotated drivers in the parasitic annotation}
+
+test sta-no-annotation {a report without the annotation section} -body {
+    sta sta_no_annotation.log
+} -returnCodes error -match glob -result {*has 0 lines of unannotated drivers, exactly 1 is needed}
+
+test sta-annotation-garbled {an annotation count that is not a number} -body {
+    sta sta_annotation_garbled.log
+} -returnCodes error -match glob -result {*- unannotated drivers is not a count}
 
 test sta-no-path {an unconstrained design reports INF} -body {
     sta sta_no_path.log

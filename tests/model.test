@@ -183,14 +183,47 @@ test growth-2.2 {every peak above the ceiling} -body {
 
 test card-1.1 {parameters in order} -body {
     wavrel::model_card wavrel_va {r_eff 54.3e3 ratio 0.9876 kick 0}
-} -result {.model wavrel_va wavrel_section r_eff=54300 ratio=0.9876 kick=0}
+} -result {.model wavrel_va wavrel r_eff=54300 ratio=0.9876 kick=0}
 
 test card-2.1 {unknown parameter} -body {
     wavrel::model_card wavrel_va {r_eff 54.3e3 q_pin 2}
-} -returnCodes error -result {wavrel: wavrel_section has no parameter q_pin}
+} -returnCodes error -result {wavrel: the model wavrel has no parameter q_pin}
 
 test card-2.2 {garbled value} -body {
     wavrel::model_card wavrel_va {r_eff fast}
 } -returnCodes error -match glob -result {wavrel: r_eff is not a finite number*}
+
+# model ports
+
+set root [file dirname $here]
+set cases [file join $here cases model]
+
+proc subcktPins {path name} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {![regexp -line "^\\.subckt $name (.*)\$" $text - pins]} {
+        error "no subcircuit $name in $path"
+    }
+    return [regexp -all -inline {\S+} $pins]
+}
+
+test pins-1.1 {the model takes the top cell's name and pin order} -body {
+    set model [wavrel::model_pins]
+    set cell [subcktPins [file join $root spice wavrel.spice] wavrel]
+    list [expr {$model eq $cell}] [lindex $model 4] [llength $model]
+} -result {1 vcm 17}
+
+test pins-1.2 {a module of another name} -body {
+    wavrel::model_pins [file join $cases section.va]
+} -returnCodes error -match glob -result {*declares the module wavrel_section, not wavrel}
+
+test pins-2.1 {a source with no module} -body {
+    wavrel::model_pins [file join $cases no_module.va]
+} -returnCodes error -match glob -result {*declares 0 modules, exactly 1 is needed}
+
+test pins-2.2 {a missing source} -body {
+    wavrel::model_pins [file join $cases absent.va]
+} -returnCodes error -match glob -result {wavrel: no model source at *absent.va}
 
 cleanupTests

@@ -1,10 +1,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module wavrel_section(vdd, vss, in, out, trim7, trim6, trim5, trim4, trim3, trim2, trim1, trim0, q1, q0, osc_en, osc);
-    inout vdd, vss, in, out, osc;
+module wavrel(vdd, vss, in, out, vcm, trim7, trim6, trim5, trim4, trim3, trim2, trim1, trim0, q1, q0, osc_en, osc);
+    inout vdd, vss, in, out, vcm, osc;
     input trim7, trim6, trim5, trim4, trim3, trim2, trim1, trim0, q1, q0, osc_en;
-    electrical vdd, vss, in, out, trim7, trim6, trim5, trim4, trim3, trim2, trim1, trim0, q1, q0, osc_en, osc;
+    electrical vdd, vss, in, out, vcm, trim7, trim6, trim5, trim4, trim3, trim2, trim1, trim0, q1, q0, osc_en, osc;
 
     // bandpass states: y is out above signal ground, z its quadrature
     electrical y, z;
@@ -29,6 +29,7 @@ module wavrel_section(vdd, vss, in, out, trim7, trim6, trim5, trim4, trim3, trim
     // terminals
     parameter real r_in = 584e3 from (0:inf);
     parameter real r_out = 100 from (0:inf);
+    parameter real r_vcm = 10e3 from (0:inf);
     parameter real idd = 236e-6 from [0:inf);
 
     // logic threshold width, squarer gain and state scaling
@@ -37,7 +38,7 @@ module wavrel_section(vdd, vss, in, out, trim7, trim6, trim5, trim4, trim3, trim
     parameter real v_offset = 5e-3;
     parameter real g_state = 1e-6 from (0:inf);
 
-    real supply, vcm, code, q_code, enable, c_total, w0, w, q, h_in, limit, a;
+    real supply, v_ground, code, q_code, enable, c_total, w0, w, q, h_in, limit, a;
     real bit7, bit6, bit5, bit4, bit3, bit2, bit1, bit0;
 
     analog function real level;
@@ -50,7 +51,7 @@ module wavrel_section(vdd, vss, in, out, trim7, trim6, trim5, trim4, trim3, trim
 
     analog begin
         supply = V(vdd, vss);
-        vcm = supply / 3;
+        v_ground = supply / 3;
 
         // digital pins
         bit7 = level(V(trim7, vss), supply / 2, v_logic);
@@ -78,12 +79,13 @@ module wavrel_section(vdd, vss, in, out, trim7, trim6, trim5, trim4, trim3, trim
         h_in = pow(10, gain_db / 20) * (1 - enable * (1 - isolation)) * (r_in + 1e3) / r_in;
 
         // dy/dt = -w z - limit(y) + h_in w/q u + kick d(enable)/dt, dz/dt = w y
-        I(y) <+ g_state / `M_TWO_PI / 1e5 * (ddt(V(y)) + w * V(z) + limit - h_in * w / q * (V(in, vss) - vcm) - kick * ddt(enable));
+        I(y) <+ g_state / `M_TWO_PI / 1e5 * (ddt(V(y)) + w * V(z) + limit - h_in * w / q * (V(in, vss) - v_ground) - kick * ddt(enable));
         I(z) <+ g_state / `M_TWO_PI / 1e5 * (ddt(V(z)) - w * V(y));
 
         // terminals
-        I(in, vss) <+ (V(in, vss) - vcm) / r_in;
-        I(out, vss) <+ (V(out, vss) - vcm - V(y)) / r_out;
+        I(in, vss) <+ (V(in, vss) - v_ground) / r_in;
+        I(out, vss) <+ (V(out, vss) - v_ground - V(y)) / r_out;
+        I(vcm, vss) <+ (V(vcm, vss) - v_ground) / r_vcm;
         I(vdd, vss) <+ idd;
 
         // squarer against signal ground, off while osc_en is low; its threshold sits v_offset

@@ -1,0 +1,3 @@
+`include "disciplines.vams"
+
+// a source cut off before its module
