@@ -58,6 +58,11 @@ Pins
    * - out
      - analog output
      - Filtered signal about vdd/3 into the ADC's 5 pF sampling capacitor.
+   * - vcm
+     - analog output
+     - Signal ground (vdd/3) through about 10 kOhm of rppd. For a source that returns to
+       signal ground and for the reset of the ADC's sampling capacitor. It must carry no DC
+       load.
    * - trim7 to trim0
      - digital input
      - Capacitor trim code, 0 to 255. A higher code adds capacitance and lowers the centre
@@ -72,6 +77,41 @@ Pins
    * - osc
      - digital output
      - The squared oscillation while osc_en is high, low otherwise.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.08 to 1.32 V
+     - 1.2 V nominal
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - Input level at in
+     - about vdd/3
+     - from a 1 kOhm source
+   * - Input range at in
+     - 400 mVpp at the centre frequency, with an equal tone at 200 kHz
+     - 0 dB at the centre frequency
+   * - Output swing at out
+     - 400 mVpp about vdd/3
+     - into 5 pF, THD at most -50 dBc
+   * - Logic levels of trim7 to trim0, q1, q0, osc_en
+     - 0 and vdd
+     - driven rail to rail, as by ``wavrel_cal``
+   * - Logic levels of osc
+     - 0 and vdd
+     - CMOS output of the squarer
+   * - Reference clock of ``wavrel_cal``
+     - 8 MHz within 0.7%
+     - see Calibration accuracy
 
 Normal operation
 ----------------
@@ -89,14 +129,19 @@ idle asserts busy and osc_en and sets the first trial code 128. The section then
 at a fixed ratio below its centre frequency, limited in amplitude by a K switch whose channel
 saturates before the OTA clips, and the squarer turns the oscillation into osc.
 
-For each trial code the logic first waits, ignoring osc, for 4096 clocks (512 us) after osc_en
-rises and for 512 clocks (64 us) after each later code change. The squarer can toggle on the
-step at the osc_en edge, and the oscillation needs up to 306 us to build at code 128, so the
-first wait is the longer. The logic then counts clocks over 16 periods of osc. A count below
-the target means that the section is fast, so the bit under trial is kept. After the eight
-bits the codes one below and one above the result are measured as well, and the code whose
-count lies nearest the target is kept. osc_en and busy then fall, done rises and trim holds the
-chosen code.
+For each trial code the logic first waits, ignoring osc, for 6144 clocks (768 us) after osc_en
+rises and for 256 clocks (32 us) after each later code change. The squarer can toggle on the
+step at the osc_en edge, and the build-up of the oscillation at code 128 follows mismatch. At
+ss_cold it took from about 210 to 525 us over eight mismatch samples (design review, row R38),
+so the first wait covers the slowest of them with about two standard deviations of margin.
+The logic then counts clocks over 16 periods of osc. A count below the target means that the
+section is fast, so the bit under trial is kept. After the eight bits the codes one below and
+one above the result are measured as well, and the code whose count lies nearest the target
+is kept. osc_en and busy then fall, done rises and trim holds the chosen code.
+
+The start input passes through a two-stage synchroniser before its edge is taken, and the
+synchroniser resets high. A start that is already high when rst_n is released therefore starts
+nothing, and a calibration needs start to fall and rise again.
 
 .. list-table:: Calibration timing
    :header-rows: 1
@@ -104,21 +149,32 @@ chosen code.
    * - Step
      - Clocks at 8 MHz
      - Time
-   * - first settle wait
-     - 4096
-     - 512 us
+   * - first settle wait, from osc_en
+     - 6144
+     - 768 us
    * - settle wait after a code change
-     - 512
-     - 64 us
-   * - count, 16 periods
-     - about 1300 (2200 at 58 kHz)
-     - 160 to 280 us
-   * - time-out of a trial without 16 periods
+     - 256
+     - 32 us
+   * - count of 16 periods at code 128
+     - 915 (ff_hot) to 2439 (ss_cold)
+     - 114 to 305 us
+   * - count of 16 periods near the chosen code
+     - about 1296
+     - 162 us
+   * - time-out of the first trial, from osc_en
+     - 10240
+     - 1.28 ms
+   * - time-out of a later trial, from its code change
      - 8192
-     - 1 ms
+     - 1.02 ms
    * - whole calibration, 10 trials
      -
-     - 2.7 to 3.0 ms
+     - 2.69 to 2.98 ms
+
+The counts at code 128 and the calibration times are those of the ``logic`` bench around the
+model with the fitted parameters of each corner (cases ``corner_tt``, ``corner_ss_cold`` and
+``corner_ff_hot``, at commit 8a386c5). The first trial times out only if the oscillation needs
+more than about 975 us to become regular at ss_cold, and 16 periods there take 305 us.
 
 The target is 1296 counts, 16 periods at 8 MHz over 100 kHz times the ratio of oscillation
 to centre frequency, 0.987622, printed by the ``osc`` bench at tt with a 400 mVpp carrier in
@@ -126,6 +182,36 @@ the CI run of commit 8cae89f. It is one parameter of the design, used unchanged 
 A trial that sees no 16 periods within its time-out ends the calibration with fail and done
 asserted and the power-on code 128 on trim. fail is also asserted when the chosen code is 0 or
 255, since the best code may then lie beyond the array.
+
+.. figure:: img/calibration_logic.png
+
+   A calibration around the model with the fitted parameters of tt and the carrier at the
+   input (``logic`` bench, case ``corner_tt``, commit 8a386c5). osc is drawn as a band at this
+   scale.
+
+Calibration accuracy
+~~~~~~~~~~~~~~~~~~~~
+
+The logic sets the oscillation to 16 clock periods over TARGET, so an error of the reference
+clock moves the centre frequency by the same fraction. The other terms of the calibration
+error leave 0.7% of the 1.5% limit to the clock, which must therefore lie within 0.7% of
+8 MHz over temperature and life.
+
+.. list-table:: Centre frequency error budget after calibration
+   :header-rows: 1
+
+   * - Term
+     - Budget
+   * - quantisation, half a trim step
+     - 0.4%
+   * - spread of the ratio of oscillation to centre frequency
+     - 0.3%
+   * - count, one clock in 1296 with the synchroniser
+     - 0.1%
+   * - reference clock
+     - 0.7%
+   * - total
+     - 1.5%
 
 .. list-table:: wavrel_cal ports
    :header-rows: 1
@@ -142,7 +228,8 @@ asserted and the power-on code 128 on trim. fail is also asserted when the chose
      - Asynchronous reset, active low. trim returns to 128 and every other output to 0.
    * - start
      - input
-     - A rising edge starts a calibration. Ignored while busy.
+     - Asynchronous, through a two-stage synchroniser. A rising edge starts a calibration.
+       Ignored while busy and while it stays high from reset.
    * - osc
      - input
      - From the section's squarer, asynchronous, through a two-stage synchroniser.
@@ -316,8 +403,9 @@ commit a675dc2.
 Model
 -----
 
-``model/wavrel_section.va`` has the ports of the top cell and reads like the section's
-equations. With the code read from the trim pins, the centre frequency is
+``model/wavrel.va`` holds the module ``wavrel`` with the top cell's pins in their order,
+vcm included, and reads like the section's equations. vcm is driven from the model's signal
+ground through r_vcm (10 kOhm). With the code read from the trim pins, the centre frequency is
 f0 = 1/(2 pi r_eff (c_fixed + code c_unit)). The bandpass is two states with the pole pair at
 f0 and Q, and its gain at f0 is gain_db from a 1 kOhm source. While osc_en is high the poles
 move to ratio times f0 with a negative damping of 1/q_osc, limited as a Van der Pol oscillator
@@ -383,9 +471,10 @@ for a track phase and arrives with the residue of its last conversion. Each arri
 charge into out, which the OTA must return while the section's own response rings on at its
 centre frequency.
 
-The ADC's capacitor must be reset to signal ground (vdd/3, from the ADC's own reference) before
-each track phase, and the track phase must last at least 102 ns with switches of 200 Ohm or
-less. A capacitor that arrives discharged is not supported, since the charge it draws at every
+The ADC's capacitor must be reset to signal ground (vdd/3) before each track phase, and the
+track phase must last at least 102 ns with switches of 200 Ohm or less. The vcm pin can serve
+as that reset level. Through its 10 kOhm a 5 pF capacitor settles with a time constant of
+50 ns, to 0.2% in about 310 ns. A capacitor that arrives discharged is not supported, since the charge it draws at every
 conversion distorts the section's output beyond -50 dBc at ss_cold even with a 900 ns track
 phase.
 
@@ -423,6 +512,58 @@ outside the IP. The search halves the track phase between 20 ns and 900 ns again
 reset to vdd/3 was -61.2 dBc at 130 ns and -63.7 dBc at 75 ns, so that assumption holds only
 roughly. The discharged case at tt met -50 dBc by less than 1 dB at every track phase from
 185 ns to 900 ns.
+
+Supply rejection
+----------------
+
+A source that returns to the vcm pin follows signal ground, which is vdd/3, so an ADC that
+takes vdd/3 as its reference sees the ripple at out less one third of the ripple on vdd. A
+source that returns to ground sees the ripple at out whole. Both are given per volt of ripple
+on vdd.
+
+.. list-table:: Ripple at out per volt on vdd
+   :header-rows: 1
+
+   * - Corner
+     - Frequency
+     - Source on vcm, out less vdd/3
+     - Source on ground, out
+   * - tt
+     - 10 kHz
+     -
+     -
+   * - tt
+     - 100 kHz
+     -
+     -
+   * - tt
+     - 1 MHz
+     -
+     -
+   * - ss_cold
+     - 10 kHz
+     -
+     -
+   * - ss_cold
+     - 100 kHz
+     -
+     -
+   * - ss_cold
+     - 1 MHz
+     -
+     -
+   * - ff_hot
+     - 10 kHz
+     -
+     -
+   * - ff_hot
+     - 100 kHz
+     -
+     -
+   * - ff_hot
+     - 1 MHz
+     -
+     -
 
 Layout
 ------
