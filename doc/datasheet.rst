@@ -176,6 +176,12 @@ model with the fitted parameters of each corner (cases ``corner_tt``, ``corner_s
 ``corner_ff_hot``, at commit 8a386c5). The first trial times out only if the oscillation needs
 more than about 975 us to become regular at ss_cold, and 16 periods there take 305 us.
 
+The 32 us wait after a code change was checked around the transistor circuit (extracted core)
+from power-up at ss_cold, where the periods are longest, with the carrier at the input
+(``make calibrate`` with the logic of commit 8a386c5). The two trials at code 10 counted 1277
+clocks each and the two at code 12 1297 each, the logic chose the best code 12 (-0.11%), and
+the calibration took 2982 us.
+
 The target is 1296 counts, 16 periods at 8 MHz over 100 kHz times the ratio of oscillation
 to centre frequency, 0.987622, printed by the ``osc`` bench at tt with a 400 mVpp carrier in
 the CI run of commit 8cae89f. It is one parameter of the design, used unchanged at every corner.
