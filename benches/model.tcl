@@ -124,7 +124,7 @@ proc model::model_centres {parameters codes} {
         "vq1 q1 0 dc 1.2" \
         "vq0 q0 0 dc 0" \
         "vosc_en osc_en 0 dc 0" \
-        "Nsection vdd 0 in out trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 q1 q0 osc_en osc wavrel_va"]
+        "Nwavrel [join [lmap pin [wavrel::model_pins] {expr {$pin eq "vss" ? 0 : $pin}}]] wavrel_va"]
     foreach bit {7 6 5 4 3 2 1 0} {
         lappend lines "vtrim$bit trim$bit 0 dc 0"
     }
