@@ -46,7 +46,7 @@ check-netlist:
 		{ echo "spice/wavrel_trim.spice differs from scripts/gen_trim.tcl; run make netlist"; exit 1; }
 
 # typical corner, no mismatch
-characterise:
+characterise: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/characterise
 	@cat build/characterise/spec/table.md
 
