@@ -7,8 +7,8 @@ xsource vcm ibias vdd vdd sg13_lv_pmos w=70u l=2u ng=7 as=14.8p ad=14.8p ps=82.9
 
 * divider
 xdivtop1 vdd div1 vss rhigh w=0.5u l=135u b=0 $ 440k unit, three draw about 0.9 uA
-xdivtop2 div1 tap vss rhigh w=0.5u l=135u b=0 $ divider unit
-xdivbot tap vss vss rhigh w=0.5u l=135u b=0 $ divider unit
+xdivtop2 div1 tap vss rhigh w=0.5u l=135u b=0
+xdivbot tap vss vss rhigh w=0.5u l=135u b=0
 
 * filter
 xfilt1 tap f1 vss rhigh w=0.5u l=90u b=0 $ 292k unit, six with 34 pF put the pole near 2.7 kHz
@@ -45,11 +45,11 @@ xbypass tap kick ref vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68
 
 * input pair, own well
 xinplus stage ref tail tail sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u $ weak inversion for gm, area for flicker noise at 100 kHz
-xinminus mirror vcm tail tail sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u $ matches xinplus
+xinminus mirror vcm tail tail sg13_lv_pmos w=160u l=1u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
 
 * mirror load
 xmirrord mirror mirror vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ long for first-stage gain, vgs close to the output stage
-xmirror stage mirror vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ matches xmirrord
+xmirror stage mirror vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * output stage
 * vcm carries no decoupling capacitor. 5 pF on vcm would leave only about 46 degrees of phase margin.
