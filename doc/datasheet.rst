@@ -132,8 +132,8 @@ saturates before the OTA clips, and the squarer turns the oscillation into osc.
 For each trial code the logic first waits, ignoring osc, for 6144 clocks (768 us) after osc_en
 rises and for 256 clocks (32 us) after each later code change. The squarer can toggle on the
 step at the osc_en edge, and the build-up of the oscillation at code 128 follows mismatch. At
-ss_cold it took from about 210 to 525 us over eight mismatch samples (design review, row R38),
-so the first wait covers the slowest of them with about two standard deviations of margin.
+ss_cold it took from 79 to 274 us over eight mismatch samples (``osc_first``), so the first
+wait leaves about 490 us of margin over the slowest of them.
 The logic then counts clocks over 16 periods of osc. A count below the target means that the
 section is fast, so the bit under trial is kept. After the eight bits the codes one below and
 one above the result are measured as well, and the code whose count lies nearest the target
@@ -576,11 +576,11 @@ Layout
 
 .. figure:: img/wavrel_ota.png
 
-   wavrel_ota, 17421 um2.
+   wavrel_ota, 16833 um2.
 
 .. figure:: img/wavrel_res.png
 
-   wavrel_res, 15580 um2.
+   wavrel_res, 16587 um2.
 
 .. figure:: img/wavrel_cmain.png
 

@@ -325,13 +325,13 @@ and the routing between blocks is estimated in ``wavrel_section``.
      - area
    * - wavrel_ota
      - input pair in common centroid (ABBA over BAAB, four rows of 5 um fingers) with
-       dummies at the row ends; mirror and cascode rows interdigitated; Cc and Rz beside
-       the output stage
-     - 17421 um2
+       dummies at the row ends; mirror pair interdigitated; Cc and Rz beside the output
+       stage
+     - 16833 um2
    * - wavrel_res
      - Ra at units 9 and 11 of one row of 21 equal rppd units, Rb around them, a dummy at
-       each end; R1b placed among the R2 units of the same width
-     - 15580 um2
+       each end; R1b's four units placed among the R2 units of the same width
+     - 16587 um2
    * - wavrel_cmain
      - C1 and C2 each eight 37 um units in common centroid, C2 rows inside and C1 rows
        outside, with a strip on node a between the out and inn plates
@@ -352,9 +352,14 @@ each keeps its resistance within 0.05%. The nominal ratio is 10.0144 and the sig
 over 300 samples at tt (``signoff sim signoff/wavrel_res.toml res_ratio --samples 300``). The
 area rose by 38%.
 
-The ratio of R2 to R1b has a sigma of 0.86% in the same 300 samples, set by the single R1b
-unit. It moves Q by about 4.3% for each percent, and the Q row's mismatch samples stayed
-within the specification's 8.5 to 11.5, so the rhigh units were left as they are.
+The ratio of R2 to R1b had a sigma of 0.86% in the same 300 samples, set by the single R1b
+unit, against the 0.5% that the Q budget gives it, with the Q row's 11.5 about 2.8 sigma from
+nominal. R1b is now four units of R2's width in series-parallel. Over 300 samples at tt the
+sigma of R2/R1b over its mean is 0.495% (``signoff sim signoff/wavrel_res.toml res_ratio
+--corner tt --samples 300`` at commit 631460d), and the 16 samples of row r2_r1b_mc give
+0.365% (``signoff sim signoff/wavrel_res.toml res_ratio --corner tt --samples 16``, same
+commit), so the margin at 300 samples is thin. R1b cannot grow wider without its units leaving
+R2's width, on which the match depends.
 
 Layout failures
 ---------------
@@ -391,10 +396,9 @@ shunt, 1e10 ohm moved the loop gain by 0.025% and its phase by 0.07 degrees at 1
 the phase by 0.003 degrees at the unity-gain frequency. The largest resistance of the section
 is R1a at 584 kohm.
 
-Since those body nets take the resistors' capacitance to the substrate (about 19 fF an rppd
-unit), the extracted netlists carry it on nets that no terminal touches, so it loads no node
-of the section. The body capacitance of the largest unit gives a time constant of about
-60 ps, whose corner lies far above the section's band.
+The capacitance of each resistor body to the substrate is carried by the kit's device model
+(the area and perimeter terms of its r3_cmc card, to the body terminal). The body nets that
+Magic extracts touch no terminal of the section, so they add nothing to it.
 
 Memory of the trim sweep
 ------------------------
@@ -522,6 +526,229 @@ conversion draws about 1.8 pC from out, which the section's feedback network pas
 disturbance that depends on the signal. The miss is worst at ss_cold, where the OTA is
 slowest. No change was made to the section. The datasheet
 requires the ADC to reset its capacitor to vdd/3, with a track phase of at least 102 ns.
+
+Benches that passed a broken circuit
+------------------------------------
+
+``chain`` judged the section by the ratio of the 100 kHz tone to the 200 kHz tone at out, and
+with osc_en held high that ratio read 35.7 dB, since the lock-in picked up the 98.8 kHz
+oscillation. The bench now also takes the carrier's gain and phase from the source to out by
+the same lock-in against the source. With osc_en held high at tt (a copy of the deck with
+osc_en tied to vdd) it gave carrier_gain_db +4.49 dB, a phase of -142 degrees and select_db
+38.7 dB, so row carrier_gain fails as it must, while the normal run at tt gives -0.035 dB.
+
+``startup`` judged each node against its own last value. It now takes the operating point
+from a transient that has settled, judges the ramp case against it (each bias line within
+5 mV, vcm within 1% of vdd/3), and runs a second case from the zero-current state of the bias
+(the PMOS gates at vdd and the NMOS gates at ground, vdd already up), printed as
+zero_settle_us and judged for reaching the same operating point.
+
+The start-up injector of ``wavrel_bias`` is needed. With its gate tied off, the zero-current
+case started in 32.7 us at tt, but at ss_cold the bias stayed in its zero-current state
+(ibias_ota at 0.79 V against 0.549 V at the operating point, vcm at 0.349 V).
+
+Signal ground on a pin
+----------------------
+
+``wavrel`` brings signal ground out on pin vcm through about 10 kOhm of rppd, so that a
+source can return to vdd/3 and the ADC can reset its capacitor there, while a load on the pin
+cannot reach the buffer's loop. ``vcm_loop`` loads the pin with 20 pF, and the buffer's
+margin is taken at its own output (vcm_core), which every block of the section uses.
+
+The 10 Gohm node shunt that the extracted blocks need (Operating point with the extracted
+blocks) pulled the buffer's reference down by 1.2% at ss_cold through the old filter of
+several Mohm, with vcm at 0.3558 V against 0.3599 V without the shunt. A shunt of 1e11 ohm
+cured that, but then the noise bench's search fell back to a transient operating point at code
+63. The filter is now six 292 kOhm rhigh units with nine 3.8 pF units (three to vdd, six to
+vss), which keeps its pole near 2.7 kHz below 2 Mohm. The noise at ss_cold is then 157.6 uV,
+21.9 uV of it from the buffer.
+
+``psrr`` puts 1 V of ac on vdd at the best code and prints the ripple at out for a source on
+the vcm pin (out less a third of vdd) and for a source on ground. At ss_cold, code 12, it gave
+60.4, 15.9 and 21.3 dB at 10 kHz, 100 kHz and 1 MHz for the source on the pin and 9.5, 1.8 and
+9.8 dB for the source on ground. No row is set on these figures.
+
+``make sampler`` resets the ADC's capacitor to the vcm pin as a third case. At tt (commit
+3eb36f0) the shortest track phase was 75 ns with a best THD of -78.2 dBc, the same as the reset
+to an ideal vdd/3 (75 ns, -79.3 dBc). The pin case was not run at ss_cold or ff_hot.
+
+OTA headroom
+------------
+
+With the real bias from ``wavrel_bias`` the OTA's cascodes ran out of room: xm3 at ss_cold had
+Vds 0.100 V for a Vdsat of 0.103 V, and xm4c at ff_hot was in triode. A first repair kept the
+output cascode and narrowed xm6 to 10 um to lift the first stage's output. The cascode still
+left xm6 too little room once the output swung, and the narrow xm6 gave THD of -32.6 dBc at
+ff_hot_lv. The load is now a plain 40 um by 8 um mirror without cascodes, xm6 is back at
+30 um, and the zero resistor has a 2 by 2 TopVia1 array. ``benches/ota_headroom.tcl`` prints
+the least margin of Vds over Vdsat among the OTA's devices, with the bias from
+``wavrel_bias``: 170, 184 and 99 mV at tt, ss_cold and ff_hot. The OTA's own configuration now
+takes its bias from ``wavrel_bias`` too and gave phase margins of 85.2, 89.2 and 79.5 degrees
+and unity-gain frequencies of 9.11, 7.68 and 10.37 MHz. In the section the loop margins
+became 64.7, 70.3 and 58.1 degrees, THD -77.2, -85.8 and -72.9 dBc, and THD at ff_hot_lv
+-61.0 dBc.
+
+Wiring and via resistance of wavrel_res
+---------------------------------------
+
+The resistance of the wiring and vias in series with each resistor was counted by hand from
+the lengths and widths in ``layout/wavrel_res.py``, with the cuts of every via read from the
+GDS, at the kit's typical values (Metal1 0.110 ohm/sq, Metal2 and Metal3 0.088 ohm/sq, 9 ohm
+a Via1 or Via2 cut, from its typical ITF file). The nominal values and ratios come from
+ngspice operating points at tt with the pin voltages of ``benches/res_ratio.sp``, once on
+``spice/wavrel_res.spice`` and once on a copy with the counted resistances at their nodes.
+The resistor heads are left out, since the kit's device model carries their contact
+resistance, and so are the switches' own strips and channels and the wiring outside the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistor
+     - nominal
+     - main path elements
+     - added
+   * - Ra
+     - 6001 ohm
+     - three ends with Via1 2 by 2 and short Metal1 and Metal2, 33 squares of Metal2 at the tap
+     - 16.1 ohm, 0.268%
+   * - Rb, q 2'b10
+     - 60097 ohm
+     - 16 Metal1 straps, 3 jumps through Via1 2 by 2 pairs, the q1 switch's single cuts, a
+       Metal3 and Metal2 run of 367 squares to inp
+     - 123.5 ohm, 0.206%
+   * - R2
+     - 211967 ohm
+     - 12 straps, 3 jumps, both ends
+     - 41.6 ohm, 0.020%
+   * - R1b
+     - 13602 ohm
+     - taps at a, the middle node and the return to vcm, solved as a network of four units
+     - 24.5 ohm, 0.180%
+   * - R1a
+     - 583003 ohm
+     - 7 straps and the via stack to the isolation switch
+     - 27.8 ohm, 0.005%
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - schematic
+     - with the wiring
+     - shift
+   * - Rb/Ra, q 2'b10
+     - 10.0144
+     - 10.0082
+     - -0.062%
+   * - Rb/Ra, q 2'b00
+     - 10.2499
+     - 10.2381
+     - -0.115%
+   * - R2/R1b
+     - 15.5834
+     - 15.5584
+     - -0.160%
+
+Before the arrays, one Via1 cut at each Ra terminal put about 0.7% on Ra. Ra and Rb now gain
+nearly the same share, so Rb/Ra moves by 0.06%, about 0.3% of Q. R2/R1b moves by 0.16%, about
+0.7% of Q. The rows simulate the extracted capacitance only, so neither shift is in their Q
+figures, and both lie well inside the Q rows' margins. With the kit's high-end
+values (20 ohm a cut, Metal1 0.135 ohm/sq) the shifts become -0.16% for Rb/Ra and -0.24% for
+R2/R1b. Single cuts remain on the Q switches' strips and in the riser column. The K switch's
+tap wiring (about 69 ohm on rb_k) carries current only while osc_en is high, in series with a
+pair of about 64 kOhm at ss_cold.
+
+Build-up of the oscillation over mismatch
+-----------------------------------------
+
+``osc_first`` runs one oscillation at code 128 without a carrier and prints the time from
+osc_en to the end of the logic's first 16-period count, read with the first wait and time-out
+of ``rtl/wavrel_cal.sv``. With the K switch pair at 6.8 um, one of the 8 samples at ss_cold
+took 1826 us to become regular and row osc_start_mc failed. The pair is now 8.5 um wide, which
+raises the excess with R1a open to a Q near -12 at ss_cold. Over the same 8 samples the
+oscillation became regular after 78.6 to 274 us, with ratios of 0.98786 to 0.98804. The
+logic's first wait stayed at 6144 clocks (768 us) and its first time-out at 10240 clocks
+(1.28 ms), which case ``slow_build_up`` of ``logic`` needs. The carrier ratios of ``osc`` with
+the wider pair were 0.98745, 0.98748 and 0.98704 at tt, ss_cold and ff_hot, with swings of
+0.55, 0.46 and 0.64 Vpp.
+
+Trim sweep
+----------
+
+``trim`` finds the best code with the shared search at every corner and prints f0 at codes 0,
+128 and 255 and at the nominal code. The full sweep of 256 codes runs in ``make sweep``
+(``benches/sweep.tcl``, ``corners/sweep.toml``), which prints the largest step and stops on a
+code whose centre frequency does not fall below the last one's. At the commit of the
+oscillation changes it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - best code
+     - error
+     - largest step
+     - rising codes
+   * - tt
+     - 89
+     - +0.156%
+     - 0.817%
+     - none
+   * - ss_cold
+     - 12
+     - -0.106%
+     - 0.825%
+     - none
+   * - ff_hot
+     - 233
+     - -0.120%
+     - 0.803%
+     - none
+
+The three corners took 18 min 55 s of wall time and 2037 s of processor time side by side.
+
+Time steps of the transients
+----------------------------
+
+Each transistor transient runs at the longest step that holds its figure, shown once against a
+shorter step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - shorter step
+     - step kept
+     - longer step
+   * - ``osc_first``, ratio at code 128
+     - 25 ns: 0.98800, 323 s
+     - 50 ns: 0.98798, 158 s
+     - 100 ns: 0.98721
+   * - ``model``, carrier run, ratio
+     - 20 ns: 0.98788, 544 s
+     - 50 ns: 0.98763, 384 s
+     -
+   * - ``thd`` at tt
+     - period/400: -77.193 dBc, 156 s
+     - period/200: -77.198 dBc, 121 s
+     -
+   * - ``chain`` at ss_cold, select and carrier gain
+     - 50 ns: 23.787 dB, -0.106 dB, 113 s
+     - 100 ns (period/100): 23.828 dB, -0.123 dB, 88 s
+     -
+
+The model's carrier run ends once its edges are regular plus 17 periods. The shorter step of
+``model`` moves the fitted ratio by 0.025%, and the target of the logic does not follow it.
+
+Planted faults
+--------------
+
+Each planted fault is aimed at the shortest bench that shows it.
+``tests/faults/bias_k_copy.patch`` fails row osc_ratio on ``osc``. With the 6.8 um K switch
+pair it gave ratios of 0.96610, 0.97453 and 0.95811 at tt, ss_cold and ff_hot.
+``tests/faults/trim_pin_order.patch`` reverses the trim array's pins in its generator and fails
+row model_ac_f0 on ``model_ac``, which fits the model at codes 0, 128 and 255 and compares it
+with the transistors at another code. It gave -26.9%, +73.1% and -25.3%.
 
 Bench run times at tt
 ---------------------

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below was shown with a concrete failing case,
 worked by hand or with behavioural models, and was fixed in the plan before the circuits
-were written. A second reading of the plan found R9 to R11, and the review of the first cut found R12 to R15. No limit of the specification
-was eased for any fix.
+were written. A second reading of the plan found R9 to R11, and the review of the first cut found R12 to
+R15. The review of the signed-off section found R16 to R30 and R38, and the review of the
+channel's plan found R31 to R37, which belong to the channel and are not built yet. No limit
+of the specification was eased for any fix.
 
 .. list-table::
    :header-rows: 1
@@ -96,9 +98,10 @@ was eased for any fix.
      - high
      - ``wavrel_bias`` has an ``ibias_sq`` output; ``osc`` runs the whole circuit through
        the squarer and counts its edges.
-     - Row osc_start (``osc``, every corner): regular edges on osc within the 1 ms time-out
-       at code 128; ``model`` counts the osc edges after the settle wait against the periods
-       of out and stops on a missing or extra edge.
+     - Row osc_start (``osc_first``, every corner): the first trial's count at code 128 ends
+       inside its time-out; row osc_ratio (``osc``) counts the squarer's edges with the
+       carrier at every corner; ``model`` counts the osc edges after the settle wait against
+       the periods of out and stops on a missing or extra edge.
    * - R11
      - With R1a open the section's r rises to 0.064, so K' = 0.135 gives Q = -38 and the
        oscillation grows two to four times slower than the 0.6 ms wait assumes; at ss_cold
@@ -106,17 +109,28 @@ was eased for any fix.
      - medium
      - K' near 0.141 with R1a open (Q near -20) at ss_cold, where the K switch's current is
        least; the wait and time-out of the logic are sized for the slowest trial code.
-     - Row osc_start at every corner, code 128, without a carrier (561 us at ss_cold in the
-       first cut; 304 us at tt, the slowest, with the drawn blocks in the CI run of commit
-       8cae89f); the logic waits 512 us before its first count and times out after 1 ms a
-       trial (``rtl/wavrel_cal.sv``, row logic_bench).
+     - Row osc_start at every corner, code 128, without a carrier, and rows osc_ratio_mc and
+       osc_start_mc over 8 samples at ss_cold (R25, R38); the logic waits 768 us before its
+       first count and times out the first trial after 1.28 ms (``rtl/wavrel_cal.sv``, case
+       ``slow_build_up`` of ``logic``, row logic_bench).
    * - R12
      - Once the OTA is simulated from its extracted layout, a fault planted in its schematic
        (Cc a hundred times too small) reaches no row, since the rows never read the schematic.
      - medium
      - The OTA's planted fault patches its layout script (``tests/faults/ota_small_cc_layout.patch``,
        Cc drawn 8 um square) and is built by ``make layout``.
-     - The ``faults`` check of ``signoff/wavrel.toml``, which must fail row ota_pm.
+     - The ``faults`` check of ``signoff/wavrel.toml``, which must fail row ota_pm. The circuit fault that must move
+       the model (``tests/faults/trim_pin_order.patch``, two trim pins swapped in the
+       section's netlist) must fail row model_ac_f0.
+   * - R13
+     - A calibration target refitted at each corner hides the ratio's spread and follows a
+       fault. With the ratio of ff_hot folded in, row cal shows quantisation alone, and a slip
+       that moves the ratio moves the target with it.
+     - high
+     - The target is one parameter of ``rtl/wavrel_cal.sv`` (1296 counts), taken from the
+       ratio with the carrier at tt in a recorded run, and every bench uses it unchanged.
+     - Row cal at every corner. The planted fault ``tests/faults/bias_k_copy.patch`` moves
+       the ratio, and must fail row osc_ratio, the shortest bench that shows it.
    * - R14
      - A layout fault that changes no connection and breaks none of the kit's rules (a dummy
        moved into the divider, one substrate tie left out) passes DRC and LVS, so it cannot
@@ -126,15 +140,6 @@ was eased for any fix.
        (``tests/faults/cmain_dropped_via.patch``), a slip that changes a connection.
      - The ``faults`` check of ``signoff/wavrel_cmain.toml``, which must fail
        lvs:wavrel_cmain.
-   * - R13
-     - A calibration target refitted at each corner hides the ratio's spread and follows a
-       fault. With the ratio of ff_hot folded in, row cal shows quantisation alone, and a slip
-       that moves the ratio moves the target with it.
-     - high
-     - The target is one parameter of ``rtl/wavrel_cal.sv`` (1296 counts), taken from the
-       ratio with the carrier at tt in a recorded run, and every bench uses it unchanged.
-     - Row cal at every corner; the planted fault ``tests/faults/bias_k_copy.patch`` moves
-       the ratio and must fail row cal.
    * - R15
      - The squarer can toggle on the K switch's kick at the osc_en edge, so a count from
        the edge sees an extra edge and a short first period.
@@ -143,3 +148,121 @@ was eased for any fix.
        after the same wait.
      - ``model`` stops on a missing or extra edge; the kick is present in every case of
        ``logic`` but ``no_kick``.
+   * - R16
+     - ``chain`` passed a section that oscillates and ignores its input. With osc_en held high
+       select_db read 35.7 dB, since the 100 kHz lock-in picked up the 98.8 kHz oscillation
+       and the ratio of the two tones never refers to the input.
+     - high
+     - ``chain`` also prints the carrier's gain and phase from the source to out.
+     - Row carrier_gain (0 dB within 2 dB, every corner). A run of ``chain`` with osc_en held
+       high failed it (design notes, Benches that passed a broken circuit).
+   * - R17
+     - ``startup`` judged each node against its own last value, so a dead bias or a node stuck
+       at a wrong level counted as settled.
+     - high
+     - The final values are judged against the operating point (vcm within 1% of vdd/3, each
+       bias line within 5 mV), and a second case starts from the zero-current state of the
+       bias with vdd already up.
+     - Row startup on the ramp case. ``startup`` prints zero_settle_us and stops when the
+       zero-current case does not reach the operating point. The design notes record that the
+       start-up injector is needed at ss_cold.
+   * - R18
+     - R1b was one rhigh unit, so sigma(R2/R1b) was 0.86% against the 0.5% budget.
+     - medium
+     - R1b is four units of R2's width in series-parallel.
+     - Row r2_r1b_mc of ``signoff/wavrel_res.toml`` (sigma over mean at most 0.5%, 16
+       samples).
+   * - R19
+     - One Via1 cut at each Ra terminal and the divider's wiring added about 0.7% to Ra and
+       0.3% to Rb, which capacitance-only extraction cannot see.
+     - medium
+     - Via arrays of 2 by 2 at every resistor terminal.
+     - The count of wiring and via resistance against each resistor in the design notes
+       (Wiring and via resistance of wavrel_res).
+   * - R20
+     - The OTA's cascodes had no headroom (xm3 at ss_cold with Vds 0.100 V for a Vdsat of
+       0.103 V, xm4c in triode at ff_hot).
+     - medium
+     - A plain mirror load without cascodes, xm6 at 30 um.
+     - Row headroom of ``signoff/wavrel_ota.toml`` (``benches/ota_headroom.tcl``, at least
+       50 mV of Vds beyond Vdsat for every device, bias from ``wavrel_bias``, every corner).
+   * - R21
+     - The OTA's configuration timed an ideal 10 uA bias at every corner, so its ugf row ran
+       opposite to the circuit.
+     - low
+     - ``benches/ota_open_loop.sp`` takes its bias from ``wavrel_bias``.
+     - Rows pm and ugf of ``signoff/wavrel_ota.toml``.
+   * - R22
+     - The oscillation's ratio was shown at three corners with no mismatch.
+     - medium
+     - None needed, since it holds.
+     - Row osc_ratio_mc (``osc_first``, 8 samples at ss_cold).
+   * - R23
+     - ``start`` reached a dozen flops unsynchronised, and an edge inside their capture window
+       could leave osc_en high with the state idle.
+     - high
+     - Two flops on start, reset high, before its edge is taken, and the port false-pathed
+       in ``flow/wavrel_cal.sdc``.
+     - ``benches/logic_reset_tb.sv`` with start high through reset and start edges at every
+       phase of the clock (held_start_runs and missed_starts count in logic.failures, row
+       logic_bench).
+   * - R24
+     - A calibration that ended with fail still met row cal (code 0 with +0.3%).
+     - medium
+     - ``model`` and ``make calibrate`` stop with an error when fail is high, and ``trim``
+       stops when the best code lies outside 8 to 247.
+     - Row cal cannot be met by a failed calibration, and rows f0_error, q and gain cannot be
+       met at a best code outside 8 to 247.
+   * - R25
+     - osc_start allowed 1000 us, but the logic timed out once the oscillation needed more
+       than about 718 us to become regular at ss_cold, code 128.
+     - medium
+     - ``osc_first`` prints the time from osc_en to the end of the logic's first 16-period
+       count after its first settle wait, read with the wait and time-out of
+       ``rtl/wavrel_cal.sv``.
+     - Row osc_start (start_margin_us at least 0, every corner) and osc_start_mc (8 samples
+       at ss_cold).
+   * - R26
+     - reset_value_errors was printed but gated nothing.
+     - medium
+     - It counts in logic.failures with state_errors, held_start_runs and missed_starts.
+     - Row logic_bench.
+   * - R27
+     - The flow printed antenna nets and slew, capacitance and fanout violations without
+       gating them, and never read its parasitic annotation report.
+     - low
+     - Antenna nets count in route_violations, and the limit violations of both corners in
+       limit_violations. ``benches/flow.tcl`` stops on an unannotated driver with a load, on a
+       partly annotated driver and on a count that disagrees with the violators listed.
+     - Rows route and flow_limits, and the flow cases of ``tests/flow.test``.
+   * - R28
+     - The datasheet's count of about 1300 clocks held only near the chosen code, it stated
+       no reference-clock accuracy, and it had no operating conditions or calibration
+       waveform.
+     - low
+     - The counts at code 128 per corner, the clock's accuracy from an error budget, an
+       operating-conditions table and a calibration waveform.
+     - ``doc/datasheet.rst`` (Calibration, Operating conditions), with
+       ``scripts/plot_calibration.tcl`` for the waveform.
+   * - R29
+     - The Verilog-A module was named wavrel_section with the ports of wavrel.
+     - low
+     - ``model/wavrel.va`` holds the module ``wavrel`` with the top cell's pins in order,
+       vcm included.
+     - Test pins-1.1 of ``tests/model.test`` compares the module's ports with the pins of
+       ``.subckt wavrel``, and ``model`` instantiates the module by its own port list.
+   * - R30
+     - The macro had no signal-ground pin, so a source could not return to vdd/3, and the
+       output followed supply ripple through the magnitude of 1 - H near f0.
+     - medium
+     - A vcm pin through about 10 kOhm of rppd, loaded with 20 pF in ``vcm_loop``, which also
+       serves the ADC's capacitor reset.
+     - ``psrr`` prints both hookups at 10 kHz, 100 kHz and 1 MHz at every corner (no row),
+       row vcm_pm with the pin loaded, and ``make sampler`` with the reset to the pin.
+   * - R38
+     - The oscillation's build-up at code 128 followed mismatch, from about 210 to 525 us
+       at ss_cold over eight samples, against the 512 us first wait.
+     - medium
+     - The K switch pair is 8.5 um wide (6.8 um before), and the first wait and time-out of
+       ``rtl/wavrel_cal.sv`` are 6144 and 10240 clocks.
+     - Rows osc_start_mc and osc_ratio_mc (``osc_first``, 8 samples at ss_cold).

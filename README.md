@@ -96,20 +96,20 @@ at tt, 0.27 Vpp at ss_cold and 0.42 Vpp at ff_hot (`osc`).
 
 | drawn block | row of its own configuration | tt | ss_cold | ff_hot | area |
 |---|---|---|---|---|---|
-| wavrel_ota | phase margin with the section's load, at least 45 deg | 86.7 deg | 97.1 deg | 75.0 deg | 17421 um2 |
+| wavrel_ota | phase margin with the section's load, at least 45 deg | 86.7 deg | 97.1 deg | 75.0 deg | 16833 um2 |
 | wavrel_ota | unity-gain frequency, 6 to 20 MHz | 9.99 MHz | 14.9 MHz | 8.35 MHz | |
-| wavrel_res | Rb/Ra within 0.5% of 10.0143, 16 mismatch samples | 10.000 to 10.032 | | | 15580 um2 |
+| wavrel_res | Rb/Ra within 0.5% of 10.0143, 16 mismatch samples | 10.000 to 10.032 | | | 16587 um2 |
 | wavrel_cmain | out-to-inn capacitance, at most 10 fF | 0.011 fF | 0.011 fF | 0.011 fF | 32242 um2 |
 
 ![wavrel_ota](doc/img/wavrel_ota.png)
 
-The OTA's input pair is a common-centroid array with dummies, and its mirror and cascode pairs
-are interdigitated.
+The OTA's input pair is a common-centroid array with dummies, and its mirror pair is
+interdigitated.
 
 ![wavrel_res](doc/img/wavrel_res.png)
 
-Ra and Rb share one common-centroid row of equal rppd units with a dummy at each end, and R1b
-lies among the R2 units.
+Ra and Rb share one common-centroid row of equal rppd units with a dummy at each end, and R1b's
+four units lie among the R2 units.
 
 ![wavrel_cmain](doc/img/wavrel_cmain.png)
 
