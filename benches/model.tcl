@@ -79,14 +79,15 @@ proc model::kick {code f0} {
 }
 
 # the calibration oscillation with a 400 mVpp carrier and an equal 200 kHz tone at the input;
-# edges are read only after the logic's first settle wait, since the squarer can toggle on the kick
+# edges are read from the logic's settle wait after a code change, since the squarer can toggle
+# on the kick, and judged over the regular run only
 # a section whose oscillation clips at the OTA's rails stopped ngspice on a time step too small
 # with steps of up to 100 ns, so they are held to 50 ns
 proc model::oscillation {code f0} {
     variable enable
     variable step
     set vdd [vdd]
-    set from [expr {$enable + [cal_constant FIRST_SETTLE] * $::wavrel::bench::clock}]
+    set from [expr {$enable + [cal_constant SETTLE] * $::wavrel::bench::clock}]
     set body [join [list \
         "vsup vdd 0 dc {vdd}" \
         "emid mid 0 vdd 0 0.333333" \
@@ -104,10 +105,12 @@ proc model::oscillation {code f0} {
     set vcm [lindex [wavrel::column $data v(xdut.vcm_core)] end]
     set osc [wavrel::column $data v(osc)]
     set edges [wavrel::edges $times $osc [expr {$vdd / 2.0}] rise $from]
-    set freq [dict get [wavrel::oscillation $edges 16 0.02] freq]
-    set check [wavrel::edge_check $times $out $vcm $osc [expr {$vdd / 2.0}] $from]
+    set regular [wavrel::oscillation $edges 16 3e-4]
+    set freq [dict get $regular freq]
+    set built [dict get $regular built]
+    set check [wavrel::edge_check $times $out $vcm $osc [expr {$vdd / 2.0}] $built]
 
-    set tail [lrange $out [lsearch -sorted -real -bisect $times $from] end]
+    set tail [lrange $out [lsearch -sorted -real -bisect $times $built] end]
     set swing [expr {[tcl::mathfunc::max {*}$tail] - [tcl::mathfunc::min {*}$tail]}]
     dict create freq $freq swing $swing expected [dict get $check expected] seen [dict get $check seen]
 }
