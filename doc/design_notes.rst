@@ -725,8 +725,8 @@ shorter step.
      - 50 ns: 0.98798, 158 s
      - 100 ns: 0.98721
    * - ``model``, carrier run, ratio
-     - 20 ns: 0.98788, 544 s
-     - 50 ns: 0.98763, 384 s
+     - 20 ns: 0.98767, 119 s
+     - 50 ns: 0.98742, 87 s
      -
    * - ``thd`` at tt
      - period/400: -77.193 dBc, 156 s
@@ -737,8 +737,13 @@ shorter step.
      - 100 ns (period/100): 23.828 dB, -0.123 dB, 88 s
      -
 
-The model's carrier run ends once its edges are regular plus 17 periods. The shorter step of
-``model`` moves the fitted ratio by 0.025%, and the target of the logic does not follow it.
+The model's carrier run reads its edges from the logic's settle wait after a code change
+(256 clocks after osc_en) and ends once they are regular within 0.03% plus 17 periods. Its two
+rows come from ``signoff sim signoff/wavrel.toml model --corner tt`` at commit 7a52e9c, the
+second with the step set to 20 ns in a copy; the whole bench took 170 s and 205 s, and the
+calibration chose code 89 with +0.105% in both. Read from the first settle wait (6144 clocks),
+as before, the carrier run had taken 274 s of a 364 s bench at 50 ns. The shorter step moves
+the fitted ratio by 0.025%, and the target of the logic does not follow it.
 
 Planted faults
 --------------
