@@ -483,7 +483,8 @@ proc wavrel::edges {times values level direction {t_from ""}} {
     return $result
 }
 
-proc wavrel::oscillation {edges {periods 16} {tolerance 0.02}} {
+# rising edges, a whole number of periods and a positive tolerance; gives the count of edges
+proc wavrel::EdgeArguments {edges periods tolerance} {
     set count [Numbers edges $edges 0]
     Increasing edges $edges
     if {![string is integer -strict $periods] || $periods < 1} {
@@ -493,6 +494,11 @@ proc wavrel::oscillation {edges {periods 16} {tolerance 0.02}} {
     if {$tolerance <= 0} {
         Fail "tolerance must be positive, not $tolerance"
     }
+    return $count
+}
+
+proc wavrel::oscillation {edges {periods 16} {tolerance 0.02}} {
+    set count [EdgeArguments $edges $periods $tolerance]
     if {$count < $periods + 1} {
         Fail "$count edges, at least [expr {$periods + 1}] are needed for a frequency over $periods periods"
     }
@@ -518,12 +524,7 @@ proc wavrel::oscillation {edges {periods 16} {tolerance 0.02}} {
 
 # periods since the edges became regular, zero while too few or while the last one is off
 proc wavrel::regular_periods {edges {periods 16} {tolerance 0.02}} {
-    set count [Numbers edges $edges 0]
-    Increasing edges $edges
-    if {![string is integer -strict $periods] || $periods < 1} {
-        Fail "periods must be a whole number of at least 1, not [list $periods]"
-    }
-    set tolerance [Scalar tolerance $tolerance]
+    set count [EdgeArguments $edges $periods $tolerance]
     if {$count < $periods + 1} {
         return 0
     }

@@ -439,6 +439,10 @@ test regular-2.2 {a garbled edge} -body {
     wavrel::regular_periods {0 10 x 30} 2
 } -returnCodes error -match glob -result {*not a finite number at index 2*}
 
+test regular-2.3 {a tolerance of zero} -body {
+    wavrel::regular_periods {0 10 20 30 40} 2 0
+} -returnCodes error -match glob -result {*tolerance must be positive, not 0*}
+
 # loop margin
 
 test loop-1.1 {one pole, unity at 1 MHz} -body {
