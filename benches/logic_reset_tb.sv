@@ -111,8 +111,8 @@ module logic_reset_tb;
         end
     endtask
 
-    // start high through a reset, held for 40 us after the release, then a fresh pulse
-    task automatic held_through_reset(input int reset_ns);
+    // start high through a reset and held for 40 us after the release
+    task automatic release_with_start_held(input real reset_ns);
         start = 1'b1;
         rst_n = 1'b0;
         #(reset_ns);
@@ -122,6 +122,11 @@ module logic_reset_tb;
         start = 1'b0;
         repeat (8) @(negedge clk);
         held = 1'b0;
+    endtask
+
+    // the same, then a fresh pulse that must launch
+    task automatic held_through_reset(input int reset_ns);
+        release_with_start_held(reset_ns);
         pulse_start(2);
         expect_launch();
     endtask
@@ -131,14 +136,7 @@ module logic_reset_tb;
         checking = 1'b1;
 
         // first release with start already high
-        start = 1'b1;
-        #(713.7);
-        held = 1'b1;
-        rst_n = 1'b1;
-        repeat (320) @(negedge clk);
-        start = 1'b0;
-        repeat (8) @(negedge clk);
-        held = 1'b0;
+        release_with_start_held(713.7);
 
         for (int round = 0; round < ROUNDS; round = round + 1) begin
             #(1000 + $unsigned($random(seed)) % 20000);
