@@ -33,9 +33,9 @@ build/gds/%.gds: layout/%.py layout/common.py
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(DRAWN:%=build/gds/%.gds)
 
-# the datasheet's curves from the last signoff run of signoff/wavrel.toml, outside ci
+# the datasheet's curves from the last signoff run of signoff/wavrel.toml and make sweep, outside ci
 curves:
-	tclsh scripts/plot_curves.tcl build/signoff/wavrel/spec
+	tclsh scripts/plot_curves.tcl build/signoff/wavrel/spec build/sweep
 
 # layout images for the docs, outside ci
 plots: layout
@@ -82,29 +82,26 @@ crossings:
 osc:
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(or $(CORNER),tt) -j $(JOBS) --out build/osc
 
-# the calibration logic around the transistors from power-up, outside ci
-calibrate:
-	@mkdir -p build/calibrate
+# one bench of corners/BENCH.toml at tt, ss_cold and ff_hot side by side, into build/BENCH
+define side_by_side
+	@mkdir -p build/$(1)
 	@for corner in tt ss_cold ff_hot; do \
-		( $(SIGNOFF) sim corners/calibrate.toml calibrate --corner $$corner --samples 0 --out build/calibrate/$$corner \
-			> build/calibrate/$$corner.log 2>&1; echo $$? > build/calibrate/$$corner.status ) & \
+		( $(SIGNOFF) sim corners/$(1).toml $(1) --corner $$corner --samples 0 --out build/$(1)/$$corner \
+			> build/$(1)/$$corner.log 2>&1; echo $$? > build/$(1)/$$corner.status ) & \
 	done; wait
 	@status=0; for corner in tt ss_cold ff_hot; do \
-		cat build/calibrate/$$corner.log; \
-		[ "$$(cat build/calibrate/$$corner.status)" = 0 ] || { echo "calibrate: $$corner stopped"; status=1; }; \
+		cat build/$(1)/$$corner.log; \
+		[ "$$(cat build/$(1)/$$corner.status)" = 0 ] || { echo "$(1): $$corner stopped"; status=1; }; \
 	done; exit $$status
+endef
+
+# the calibration logic around the transistors from power-up, outside ci
+calibrate:
+	$(call side_by_side,calibrate)
 
 # every trim code at three corners side by side, outside ci
 sweep:
-	@mkdir -p build/sweep
-	@for corner in tt ss_cold ff_hot; do \
-		( $(SIGNOFF) sim corners/sweep.toml sweep --corner $$corner --samples 0 --out build/sweep/$$corner \
-			> build/sweep/$$corner.log 2>&1; echo $$? > build/sweep/$$corner.status ) & \
-	done; wait
-	@status=0; for corner in tt ss_cold ff_hot; do \
-		cat build/sweep/$$corner.log; \
-		[ "$$(cat build/sweep/$$corner.status)" = 0 ] || { echo "sweep: $$corner stopped"; status=1; }; \
-	done; exit $$status
+	$(call side_by_side,sweep)
 
 # the output's drive of the adc's switched sampling capacitor, outside ci
 sampler:

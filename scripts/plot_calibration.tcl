@@ -2,6 +2,7 @@
 # tclsh scripts/plot_calibration.tcl [LOGIC_RUN_DIR [CASE]]
 lappend auto_path [file join [file dirname [info script]] .. lib]
 package require wavrel_cosim
+package require wavrel_plot
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set run [file normalize [lindex [concat $argv build/signoff/wavrel/spec/logic/tt] 0]]
@@ -22,16 +23,6 @@ if {$done eq ""} {
 # the run stops where done rises
 set stop [expr {[dict get $record end] * 1e6}]
 
-proc write_data {file rows} {
-    set path [file join $::work $file]
-    set channel [open $path w]
-    foreach row $rows {
-        puts $channel [join $row " "]
-    }
-    close $channel
-    return $path
-}
-
 # one-bit signals as steps, stacked from the bottom
 set traces {done_d done busy_d busy osc_d osc osc_en_d osc_en start_d start}
 set plots {}
@@ -48,7 +39,7 @@ foreach {signal label} $traces {
         lappend rows [list [expr {$time * 1e6}] [expr {$offset + 0.7 * $value}]]
     }
     lappend rows [list $stop [expr {$offset + 0.7 * $level}]]
-    set data [write_data wave_$label.dat $rows]
+    set data [wavrel::plot::write_data $work wave_$label.dat $rows]
     lappend plots "'$data' using 1:2 with steps lw 1.5 notitle"
     lappend labels "'$label' [expr {$offset + 0.35}]"
     incr offset
@@ -62,12 +53,9 @@ foreach {time code} [wavrel::cosim::Codes $record] {
     }
 }
 lappend rows [list $stop [lindex $rows end 1]]
-set search [write_data wave_trim.dat $rows]
+set search [wavrel::plot::write_data $work wave_trim.dat $rows]
 
-set script [file join $work calibration_logic.gp]
-set channel [open $script w]
-puts $channel [join [list \
-    "set termoption noenhanced" \
+wavrel::plot::gnuplot $work calibration_logic.gp [list \
     "set terminal pngcairo size 720,560 font ',10' noenhanced" \
     "set output '$image'" \
     "set multiplot layout 2,1" \
@@ -85,7 +73,5 @@ puts $channel [join [list \
     "set yrange \[0:255\]" \
     "set grid" \
     "plot '$search' using 1:2 with steps lw 2 notitle" \
-    "unset multiplot"] \n]
-close $channel
-exec gnuplot $script 2>@1
+    "unset multiplot"]
 puts "plot_calibration: wrote [file tail $image] from $path"
