@@ -132,8 +132,8 @@ saturates before the OTA clips, and the squarer turns the oscillation into osc.
 For each trial code the logic first waits, ignoring osc, for 6144 clocks (768 us) after osc_en
 rises and for 256 clocks (32 us) after each later code change. The squarer can toggle on the
 step at the osc_en edge, and the build-up of the oscillation at code 128 follows mismatch. At
-ss_cold it took from 79 to 274 us over eight mismatch samples (``osc_first``), so the first
-wait leaves about 490 us of margin over the slowest of them.
+ss_cold it took from 79 to 274 us over eight mismatch samples (``osc_first``, CI run of commit
+501c6ba), so the first wait leaves about 490 us of margin over the slowest of them.
 The logic then counts clocks over 16 periods of osc. A count below the target means that the
 section is fast, so the bit under trial is kept. After the eight bits the codes one below and
 one above the result are measured as well, and the code whose count lies nearest the target
@@ -173,7 +173,7 @@ nothing, and a calibration needs start to fall and rise again.
 
 The counts at code 128 and the calibration times are those of the ``logic`` bench around the
 model with the fitted parameters of each corner (cases ``corner_tt``, ``corner_ss_cold`` and
-``corner_ff_hot``, at commit 8a386c5). The first trial times out only if the oscillation needs
+``corner_ff_hot``, CI run of commit 501c6ba). The first trial times out only if the oscillation needs
 more than about 975 us to become regular at ss_cold, and 16 periods there take 305 us.
 
 The 32 us wait after a code change was checked around the transistor circuit (extracted core)
@@ -192,8 +192,8 @@ asserted and the power-on code 128 on trim. fail is also asserted when the chose
 .. figure:: img/calibration_logic.png
 
    A calibration around the model with the fitted parameters of tt and the carrier at the
-   input (``logic`` bench, case ``corner_tt``, commit 8a386c5). osc is drawn as a band at this
-   scale.
+   input (``logic`` bench, case ``corner_tt``, CI run of commit 501c6ba, which chose code 89
+   in 2759 us). osc is drawn as a band at this scale.
 
 Calibration accuracy
 ~~~~~~~~~~~~~~~~~~~~
@@ -272,8 +272,8 @@ The section's rows were simulated with the OTA, the resistors and the main capac
 extracted from their layouts and the bias, signal ground, squarer and trim array as
 schematics with estimated wire loads ("extracted core"). The corners are tt (1.2 V, 27 C),
 ss_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
-bcs). Mismatch figures are 16 fixed-seed samples at tt. Every figure comes from the CI run of
-commit a675dc2 unless its source names ``make calibrate``.
+bcs). Mismatch figures are 16 fixed-seed samples at tt, and 8 at ss_cold for the oscillation.
+Every figure comes from the CI run of commit 501c6ba unless its source names another run.
 
 .. list-table::
    :header-rows: 1
@@ -286,45 +286,51 @@ commit a675dc2 unless its source names ``make calibrate``.
      - Limit
      - Source
    * - Centre frequency error at the best code
-     - -0.20%
-     - +0.16%
-     - +0.24%
+     - -0.15%
+     - +0.13%
+     - +0.23%
      - within 1.5%
      - extracted core, corners and mismatch
    * - Centre frequency error at the code the logic chooses
-     - -0.10%
-     - +0.13%
-     - +0.17%
+     - -0.09%
+     - +0.11%
+     - +0.11%
      - within 1.5%
      - model at each corner
    * - Model against transistors, same code
-     - -0.03%
-     - -0.03%
+     - -0.02%
+     - -0.02%
      - +0.00%
      - within 1%
      - model and extracted core
    * - Q, q pins 2'b10
-     - 9.61
-     - 10.24
-     - 10.71
+     - 9.47
+     - 9.96
+     - 10.30
      - 8.5 to 11.5
      - extracted core, corners and mismatch
    * - Gain at the centre frequency
-     - -0.48 dB
-     - -0.03 dB
-     - +0.37 dB
+     - -0.67 dB
+     - -0.28 dB
+     - +0.01 dB
      - within 2 dB
      - extracted core, corners and mismatch
+   * - Gain of the carrier from the input, from power-up
+     - -0.35 dB
+     - -0.29 dB
+     - -0.28 dB
+     - within 2 dB
+     - extracted core, ``chain``
    * - THD, 400 mVpp at the centre frequency
-     - -82.2 dBc
-     - -77.2 dBc
-     - -75.4 dBc
+     - -85.6 dBc
+     - -77.4 dBc
+     - -73.1 dBc
      - at most -50 dBc
      - extracted core
    * - Output noise, 1 kHz to 1 MHz
-     - 147 uV
-     - 156 uV
-     - 158 uV
+     - 142 uV
+     - 151 uV
+     - 154 uV
      - at most 200 uV
      - extracted core, .noise
    * - Supply current at rest, 1.2 V, 27 C
@@ -336,25 +342,37 @@ commit a675dc2 unless its source names ``make calibrate``.
    * - Best trim code
      - 12
      - 89
-     - 233
+     - 232
      - 8 to 247
      - extracted core
-   * - Ratio of oscillation to centre frequency
-     - 0.98760
-     - 0.98763
-     - 0.98763
+   * - Ratio of oscillation to centre frequency, 400 mVpp carrier
+     - 0.98704
+     - 0.98745
+     - 0.98749
      - 0.9878 within 0.15%
-     - extracted core, no carrier
+     - extracted core, ``osc``
+   * - Ratio of oscillation to centre frequency, code 128, ss_cold
+     - 0.98785
+     - 0.98797
+     - 0.98803
+     - 0.9878 within 0.15%
+     - extracted core, no carrier, 8 samples
    * - Oscillation regular after osc_en, code 128
-     - 97 us
-     - 304 us
-     - 304 us
-     - at most 1000 us
-     - extracted core
+     - 54 us
+     - 148 us
+     - 274 us
+     -
+     - extracted core, corners and 8 samples at ss_cold
+   * - First trial's time-out less the end of its count, code 128
+     - 186 us
+     - 317 us
+     - 395 us
+     - at least 0
+     - extracted core, corners and 8 samples at ss_cold
    * - Calibration time
-     - 2.71 ms
-     - 2.79 ms
-     - 3.00 ms
+     - 2.68 ms
+     - 2.76 ms
+     - 2.98 ms
      -
      - logic around the model
    * - Centre frequency error at the code the logic chooses, transistors
@@ -370,41 +388,48 @@ commit a675dc2 unless its source names ``make calibrate``.
      -
      - logic around the extracted core, ``make calibrate`` at commit 92657ab
    * - OTA phase margin in the section
-     - 59.0 deg
-     - 66.4 deg
-     - 72.7 deg
+     - 58.1 deg
+     - 64.7 deg
+     - 70.3 deg
      - at least 45 deg
      - extracted core
-   * - Bias and signal ground settled after a 1 us ramp
-     - 0.6 us
-     - 5.3 us
-     - 14.2 us
+   * - Signal-ground buffer phase margin, vcm pin with 20 pF
+     - 55.9 deg
+     - 61.2 deg
+     - 65.7 deg
+     - at least 45 deg
+     - extracted core
+   * - Bias and signal ground at the operating point after a 1 us ramp
+     - 0.00 us
+     - 0.03 us
+     - 0.16 us
      - at most 50 us
      - extracted core
 
-The untrimmed centre frequency at the nominal code 89 lies 36.9% low at ss_cold and 67.8%
-high at ff_hot. The largest step of the array is 0.82% of the centre frequency, at code 0.
+The untrimmed centre frequency at the nominal code 89 lies 36.9% low at ss_cold and 67.6%
+high at ff_hot. The largest step of the array is 0.83% of the centre frequency, at code 0, and
+the centre frequency falls with every code at each corner (``make sweep`` at commit 501c6ba).
 
 Curves
 ------
 
 .. figure:: img/response.png
 
-   Response at codes 0, 128, 255 and the best code at tt, extracted core.
+   Response at codes 0, 128, 255 and the best code at tt, extracted core (``trim``).
 
 .. figure:: img/centre_code.png
 
-   Centre frequency against the trim code at each corner, extracted core.
+   Centre frequency against the trim code at each corner, extracted core (``make sweep``).
 
 .. figure:: img/calibration.png
 
-   Top: out after osc_en rises at code 128, tt, extracted core, no carrier (``osc``). Bottom:
+   Top: out after osc_en rises at code 128, tt, extracted core, no carrier (``osc_first``). Bottom:
    the trial codes of a calibration around the model with tt's parameters and the carrier at
    the input (``model``).
 
 ``tclsh scripts/plot_curves.tcl`` generates these images with gnuplot from a signoff run's
-folders (``make curves``). The images here were generated from the folders of the CI run of
-commit a675dc2.
+folders and those of ``make sweep`` (``make curves``). The images here were generated from the
+folders of the CI run of commit 501c6ba and of ``make sweep`` at the same commit.
 
 Model
 -----
@@ -422,8 +447,9 @@ oscillation. The model is continuous-time only.
 The ``model`` bench fits its parameters at each corner from the extracted core: f0, Q and gain
 from AC runs at codes 0, 128 and 255 and at the code nearest 100 kHz, kick and q_osc from a
 transient of the osc_en edge, and ratio and amplitude from an oscillation with a 400 mVpp
-carrier and an equal 200 kHz tone at the input, read after the logic's settle wait. It stops if
-osc gives a missing or extra edge against the periods of out.
+carrier and an equal 200 kHz tone at the input, read from the logic's settle wait after a code
+change and over the regular run only. It stops if osc gives a missing or extra edge against the
+periods of out. The table gives the parameters of the CI run of commit 501c6ba.
 
 .. list-table:: Fitted parameters
    :header-rows: 1
@@ -433,41 +459,41 @@ osc gives a missing or extra edge against the periods of out.
      - ss_cold
      - ff_hot
    * - r_eff (kOhm, with c_unit = 143 fF)
-     - 52.91
-     - 84.49
-     - 31.29
+     - 52.94
+     - 84.52
+     - 31.32
    * - c_fixed (pF)
      - 17.31
-     - 17.14
+     - 17.13
      - 17.60
    * - q_mid
-     - 10.24
-     - 10.25
-     - 10.22
+     - 9.96
+     - 9.99
+     - 9.92
    * - gain_db (dB)
-     - -0.03
-     - -0.10
-     - +0.01
+     - -0.28
+     - -0.33
+     - -0.27
    * - ratio
-     - 0.98788
-     - 0.98785
-     - 0.98785
+     - 0.98742
+     - 0.98747
+     - 0.98708
    * - q_osc
-     - 19.0
-     - 17.4
-     - 19.2
+     - 8.69
+     - 8.12
+     - 10.00
    * - amplitude (V peak)
-     - 0.171
-     - 0.137
-     - 0.211
+     - 0.274
+     - 0.229
+     - 0.321
    * - kick (mV)
-     - 4.8
-     - 3.3
-     - 6.6
+     - 4.6
+     - 3.2
+     - 6.2
    * - isolation
-     - 8.9e-6
-     - 1.7e-5
-     - 8.6e-6
+     - 3.2e-5
+     - 2.5e-5
+     - 4.9e-5
 
 Output and the ADC
 ------------------
@@ -480,9 +506,9 @@ centre frequency.
 The ADC's capacitor must be reset to signal ground (vdd/3) before each track phase, and the
 track phase must last at least 102 ns with switches of 200 Ohm or less. The vcm pin can serve
 as that reset level. Through its 10 kOhm a 5 pF capacitor settles with a time constant of
-50 ns, to 0.2% in about 310 ns. A capacitor that arrives discharged is not supported, since the charge it draws at every
-conversion distorts the section's output beyond -50 dBc at ss_cold even with a 900 ns track
-phase.
+50 ns, to 0.2% in about 310 ns. A capacitor that arrives discharged is not supported, since
+the charge it draws at every conversion distorts the section's output beyond -50 dBc at tt and
+ss_cold even with a 900 ns track phase.
 
 .. list-table:: THD of the held samples, 400 mVpp at the output, 5 pF and 200 Ohm switches
    :header-rows: 1
@@ -490,34 +516,39 @@ phase.
    * - Corner
      - Static 5 pF
      - Shortest track, reset to vdd/3
+     - Shortest track, reset to the vcm pin
      - Shortest track, discharged
      - Discharged, 900 ns track
    * - tt
-     - -76.3 dBc
+     - -76.8 dBc
      - 75 ns
-     - 185 ns
-     - -50.9 dBc
+     - 88 ns
+     - not reached
+     - -48.5 dBc
    * - ss_cold
-     - -81.2 dBc
+     - -84.2 dBc
+     - 102 ns
      - 102 ns
      - not reached
-     - -45.0 dBc
+     - -44.0 dBc
    * - ff_hot
-     - -74.8 dBc
+     - -72.8 dBc
      - 75 ns
-     - 157 ns
-     - -54.4 dBc
+     - 75 ns
+     - 171 ns
+     - -51.6 dBc
 
-The figures come from ``make sampler`` on the extracted core at commit 92657ab. The bench
-converts at about 960 kS/s, 48 conversions over 5 periods of the centre frequency at the best
-code, and computes THD from the held samples up to the ninth harmonic. Each conversion tracks
-from its start, holds, and then resets the capacitor to the arrival level through a second
-switch. The ADC's switches are ideal switches of 200 Ohm with 1 ns edges, since they lie
-outside the IP. The search halves the track phase between 20 ns and 900 ns against
--50 dBc and assumes that THD improves with a longer track phase. At ff_hot the held THD with the
-reset to vdd/3 was -61.2 dBc at 130 ns and -63.7 dBc at 75 ns, so that assumption holds only
-roughly. The discharged case at tt met -50 dBc by less than 1 dB at every track phase from
-185 ns to 900 ns.
+The figures come from the ``sampler`` bench of ``corners/sampler.toml``, the bench of ``make
+sampler``, run on the extracted core at commit 501c6ba with one corner each side by side. The
+bench converts at about 960 kS/s, 48 conversions over 5 periods of the centre frequency at the
+best code, and computes THD from the held samples up to the ninth harmonic. Each conversion
+tracks from its start, holds, and then resets the capacitor through a second switch to an
+ideal vdd/3, to the vcm pin, or to ground. The ADC's switches are ideal switches of 200 Ohm
+with 1 ns edges, since they lie outside the IP. The search halves the track phase between
+20 ns and 900 ns against -50 dBc and assumes that THD improves with a longer track phase. At
+tt the reset to vdd/3 met the limit at 75 ns by 0.004 dB and the reset to the pin missed it
+there by 0.07 dB, so both lie at the limit near 75 ns, and ss_cold sets the 102 ns of the
+interface for both.
 
 Supply rejection
 ----------------
@@ -536,40 +567,44 @@ on vdd.
      - Source on ground, out
    * - tt
      - 10 kHz
-     -
-     -
+     - -59.0 dB
+     - -9.5 dB
    * - tt
      - 100 kHz
-     -
-     -
+     - -16.2 dB
+     - -1.9 dB
    * - tt
      - 1 MHz
-     -
-     -
+     - -23.2 dB
+     - -9.7 dB
    * - ss_cold
      - 10 kHz
-     -
-     -
+     - -59.5 dB
+     - -9.5 dB
    * - ss_cold
      - 100 kHz
-     -
-     -
+     - -15.5 dB
+     - -1.8 dB
    * - ss_cold
      - 1 MHz
-     -
-     -
+     - -21.4 dB
+     - -9.8 dB
    * - ff_hot
      - 10 kHz
-     -
-     -
+     - -56.4 dB
+     - -9.5 dB
    * - ff_hot
      - 100 kHz
-     -
-     -
+     - -16.5 dB
+     - -2.0 dB
    * - ff_hot
      - 1 MHz
-     -
-     -
+     - -25.0 dB
+     - -9.7 dB
+
+The figures come from the ``psrr`` bench at the best code of each corner in the CI run of
+commit 501c6ba. Both hookups reject least at 100 kHz, in the section's passband, where a
+source on ground sees about -2 dB and a source on the vcm pin about -16 dB.
 
 Layout
 ------

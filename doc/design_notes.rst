@@ -521,7 +521,8 @@ for one reset to ground.
      - 75 ns
      - 157 ns, best -54.4 dBc at 900 ns
 
-The discharged capacitor misses at ss_cold and meets the limit at tt by under 1 dB. Every
+The discharged capacitor misses at ss_cold and meets the limit at tt by under 1 dB. At commit
+501c6ba it missed at tt as well, with -48.5 dBc at 900 ns, and at ff_hot it needed 171 ns. Every
 conversion draws about 1.8 pC from out, which the section's feedback network passes on as a
 disturbance that depends on the signal. The miss is worst at ss_cold, where the OTA is
 slowest. No change was made to the section. The datasheet
@@ -570,7 +571,13 @@ the vcm pin (out less a third of vdd) and for a source on ground. At ss_cold, co
 
 ``make sampler`` resets the ADC's capacitor to the vcm pin as a third case. At tt (commit
 3eb36f0) the shortest track phase was 75 ns with a best THD of -78.2 dBc, the same as the reset
-to an ideal vdd/3 (75 ns, -79.3 dBc). The pin case was not run at ss_cold or ff_hot.
+to an ideal vdd/3 (75 ns, -79.3 dBc). At commit 501c6ba its bench gave 88, 102 and 75 ns for
+the pin at tt, ss_cold and ff_hot, against 75, 102 and 75 ns for the ideal vdd/3; at tt the
+pin missed at 75 ns by 0.07 dB (-49.93 dBc) where vdd/3 met by 0.004 dB (-50.004 dBc). The
+datasheet's table has the three corners. The runs took 1458, 1584 and 2289 s at tt,
+ss_cold and ff_hot side by side, with ``make sweep`` and a ``logic`` run beside them for their
+first minutes; ff_hot, whose discharged case searches down to 171 ns, came within 7 minutes of
+the bench's 45-minute time-out.
 
 OTA headroom
 ------------
@@ -678,8 +685,8 @@ Trim sweep
 ``trim`` finds the best code with the shared search at every corner and prints f0 at codes 0,
 128 and 255 and at the nominal code. The full sweep of 256 codes runs in ``make sweep``
 (``benches/sweep.tcl``, ``corners/sweep.toml``), which prints the largest step and stops on a
-code whose centre frequency does not fall below the last one's. At the commit of the
-oscillation changes it gave:
+code whose centre frequency does not fall below the last one's. At commit 501c6ba, with its
+three corners side by side and the sampler's three corners running beside them, it gave:
 
 .. list-table::
    :header-rows: 1
@@ -691,21 +698,22 @@ oscillation changes it gave:
      - rising codes
    * - tt
      - 89
-     - +0.156%
-     - 0.817%
+     - +0.128%
+     - 0.817%, at code 0
      - none
    * - ss_cold
      - 12
-     - -0.106%
-     - 0.825%
+     - -0.094%
+     - 0.826%, at code 0
      - none
    * - ff_hot
-     - 233
-     - -0.120%
-     - 0.803%
+     - 232
+     - +0.089%
+     - 0.804%, at code 0
      - none
 
-The three corners took 18 min 55 s of wall time and 2037 s of processor time side by side.
+The best codes and errors are those that the search of ``trim`` found in the CI run of the
+same commit. The three corners took 306 s of wall time and 836 s of processor time.
 
 Time steps of the transients
 ----------------------------
@@ -750,10 +758,12 @@ Planted faults
 
 Each planted fault is aimed at the shortest bench that shows it.
 ``tests/faults/bias_k_copy.patch`` fails row osc_ratio on ``osc``. With the 6.8 um K switch
-pair it gave ratios of 0.96610, 0.97453 and 0.95811 at tt, ss_cold and ff_hot.
+pair it gave ratios of 0.96610, 0.97453 and 0.95811 at tt, ss_cold and ff_hot, and in the CI
+run of commit 501c6ba 0.95084, 0.96258 and 0.94086.
 ``tests/faults/trim_pin_order.patch`` reverses the trim array's pins in its generator and fails
 row model_ac_f0 on ``model_ac``, which fits the model at codes 0, 128 and 255 and compares it
-with the transistors at another code. It gave -26.9%, +73.1% and -25.3%.
+with the transistors at another code. It gave -26.9%, +73.1% and -25.3% (CI run of commit
+501c6ba).
 
 Bench run times at tt
 ---------------------
@@ -809,3 +819,33 @@ ss_cold. The trim bench now has 60 minutes.
 In a clean clone of commit 18b7efc with nothing beside it, with an empty HOME, ``.ci/run`` took
 3154 s (53 minutes), of which the ``spec`` check took 1965 s and the ``faults`` check 1156 s.
 Its figures were the same as those of the run of commit a675dc2.
+
+CI time after the repairs
+-------------------------
+
+In a clean clone of commit 501c6ba beside a copy of the shared documents, with an empty HOME,
+``.ci/run`` took 1000 s (16 min 40 s) of wall time and 5631 s (93.9 core-minutes) of
+processor time (5386 s user, 245 s system) on the machine's 8 cores, read with
+``/usr/bin/time -v``. The ``spec`` check of ``signoff/wavrel.toml`` took 710 s and its
+``faults`` check 262 s; the three drawn blocks' configurations took under 20 s together. In a
+clean clone of the same commit with nothing beside it, it took 959 s (15 min 59 s) and 5485 s
+(91.4 core-minutes), with the same figures in every configuration's values.csv. Both ended
+with SIGNOFF PASS on all four configurations.
+
+Against the 58 minutes of commit a675dc2, the time went down by these changes: ``trim`` finds
+the best code with the shared search at every corner in place of the 256-code sweep, which
+runs in ``make sweep``; each planted fault runs only the bench of the row that catches it (the
+K switch's bias copy on ``osc``, the trim array's pin order on ``model_ac``); the model's
+carrier run ends once its edges are regular plus 17 periods, read from the settle wait after a
+code change; and the oscillation and the chain run at the steps of Time steps of the transients. The
+longest runs of the ``spec`` check were now the ``osc_first`` runs, up to 333 s at ff_hot and
+199 to 264 s for the eight samples at ss_cold, and ``model`` and ``logic`` at 177 to 194 s
+each, read from the times of the files in their run folders, with every run sharing the
+machine.
+
+``make`` at commit 501c6ba, from an empty build folder with nothing else running, built the
+layouts and printed the typical table in 235 s (3 min 55 s) of wall time on 8 cores, with
+1122 s of processor time. The run before it at the same design stopped at its last step:
+``signoff`` read the startup settle time of 0.03 us at tt as a figure without its unit's
+prefix, and the bench now lists settle_us as printed in us, since it counts from the end of
+the supply ramp.
