@@ -837,11 +837,11 @@ the best code with the shared search at every corner in place of the 256-code sw
 runs in ``make sweep``; each planted fault runs only the bench of the row that catches it (the
 K switch's bias copy on ``osc``, the trim array's pin order on ``model_ac``); the model's
 carrier run ends once its edges are regular plus 17 periods, read from the settle wait after a
-code change; and the oscillation and the chain run at the steps of Time steps of the transients. The
-longest runs of the ``spec`` check were now the ``osc_first`` runs, up to 333 s at ff_hot and
-199 to 264 s for the eight samples at ss_cold, and ``model`` and ``logic`` at 177 to 194 s
-each, read from the times of the files in their run folders, with every run sharing the
-machine.
+code change; and the oscillation and the chain run at the steps of Time steps of the
+transients. The longest runs of the ``spec`` check were now the ``osc_first`` runs, up to
+333 s at ff_hot and 199 to 264 s for the eight samples at ss_cold, and ``model`` and
+``logic`` at 177 to 194 s each, read from the times of the files in their run folders, with
+every run sharing the machine.
 
 ``make`` at commit 501c6ba, from an empty build folder with nothing else running, built the
 layouts and printed the typical table in 235 s (3 min 55 s) of wall time on 8 cores, with
