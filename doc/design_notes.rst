@@ -832,6 +832,14 @@ clean clone of the same commit with nothing beside it, it took 959 s (15 min 59 
 (91.4 core-minutes), with the same figures in every configuration's values.csv. Both ended
 with SIGNOFF PASS on all four configurations.
 
+Commit c14353d shares the oscillation measures' argument checks, one task of the reset test,
+one make rule of the side-by-side targets and the plotting helpers, and updates the docs. In a
+clean clone of it beside a copy of the shared documents, with an empty HOME, ``.ci/run`` took
+1046 s (17 min 26 s) and 5899 s (98.3 core-minutes), with the ``spec`` check at 756 s and the
+``faults`` check at 258 s; with nothing beside it, 973 s (16 min 13 s) and 5563 s
+(92.7 core-minutes). Both ended with SIGNOFF PASS on all four configurations, and every
+configuration's values.csv was the same as in the run of commit 501c6ba.
+
 Against the 58 minutes of commit a675dc2, the time went down by these changes: ``trim`` finds
 the best code with the shared search at every corner in place of the 256-code sweep, which
 runs in ``make sweep``; each planted fault runs only the bench of the row that catches it (the

@@ -87,7 +87,10 @@ drawn blocks' configurations, and `signoff/pending` holds no row. Each of the fi
 faults was caught by its row: the OTA layout's small Miller capacitor by ota_pm, the K switch's
 bias copy by osc_ratio, the trim array's reversed pins by model_ac_f0, the logic's reversed
 search by logic_bench, and the capacitors' dropped via by their own configuration. The routed
-`wavrel_cal` has 1142 cells in 16453 um2 at 39% utilization.
+`wavrel_cal` has 1142 cells in 16453 um2 at 39% utilization. That run took 16 min 40 s of
+wall time and 94 core-minutes of processor time on 8 cores. The CI runs of commit c14353d,
+beside a copy of the shared documents and with nothing beside it, gave the same figures in
+17 min 26 s and 16 min 13 s (98 and 93 core-minutes).
 
 With 16 mismatch samples at tt the centre frequency error stayed within -0.15% and +0.23%, Q
 within 9.47 and 10.30, and the gain within -0.67 dB and +0.01 dB (extracted core). With 8
