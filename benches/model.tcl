@@ -127,7 +127,7 @@ proc model::model_centres {parameters codes} {
         "vq1 q1 0 dc 1.2" \
         "vq0 q0 0 dc 0" \
         "vosc_en osc_en 0 dc 0" \
-        "Nwavrel [join [lmap pin [wavrel::model_pins] {expr {$pin eq "vss" ? 0 : $pin}}]] wavrel_va"]
+        [wavrel::model_instance wavrel_va]]
     foreach bit {7 6 5 4 3 2 1 0} {
         lappend lines "vtrim$bit trim$bit 0 dc 0"
     }

@@ -209,11 +209,7 @@ proc wavrel::bench::centre {code {q 2}} {
     variable search
     if {$search eq ""} {
         set path [deck search [join [list [frame "dc {vdd/3} ac 1"] [pins $code $q]] \n]]
-        set here [pwd]
-        cd [dir]
-        set pipe [open [list |ngspice -p [file tail $path] 2>@1] r+]
-        cd $here
-        fconfigure $pipe -buffering line
+        set pipe [Pipe $path]
         set search [dict create pipe $pipe log [file rootname $path].log count 0]
         Record [talk $pipe "set noaskquit\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\nsave v(out) v(src)"]
     }
@@ -240,6 +236,19 @@ proc wavrel::bench::Record {text} {
     set file [open [dict get $search log] a]
     puts -nonewline $file $text
     close $file
+}
+
+# ngspice in pipe mode on a deck, started in the run folder
+proc wavrel::bench::Pipe {path} {
+    set here [pwd]
+    cd [dir]
+    try {
+        set pipe [open [list |ngspice -p [file tail $path] 2>@1] r+]
+    } finally {
+        cd $here
+    }
+    fconfigure $pipe -buffering line
+    return $pipe
 }
 
 # commands to ngspice in pipe mode, and what it printed until it had done them
@@ -419,11 +428,7 @@ proc wavrel::bench::oscillate {name body saves from period limit step {extra 17}
     close $file
     set log [file rootname $path].log
     set vdd [vdd]
-    set here [pwd]
-    cd [dir]
-    set pipe [open [list |ngspice -p [file tail $path] 2>@1] r+]
-    cd $here
-    fconfigure $pipe -buffering line
+    set pipe [Pipe $path]
     set output {}
     set check {{} {
         upvar 1 output output name name log log
@@ -445,8 +450,9 @@ proc wavrel::bench::oscillate {name body saves from period limit step {extra 17}
             append output [talk $pipe "wrdata ${name}_osc.txt v(osc)"]
             set data [wavrel::read_wrdata [file join [dir] ${name}_osc.txt]]
             set times [wavrel::scale $data]
-            set edges [wavrel::edges $times [wavrel::column $data v(osc)] [expr {$vdd / 2.0}] rise $from]
-            set counted [expr {$count_from eq "" ? 0 : [llength [wavrel::edges $times [wavrel::column $data v(osc)] [expr {$vdd / 2.0}] rise $count_from]]}]
+            set osc [wavrel::column $data v(osc)]
+            set edges [wavrel::edges $times $osc [expr {$vdd / 2.0}] rise $from]
+            set counted [expr {$count_from eq "" ? 0 : [llength [wavrel::edges $times $osc [expr {$vdd / 2.0}] rise $count_from]]}]
             if {[wavrel::regular_periods $edges 16 $tolerance] >= $extra && $counted >= $count} {
                 set done 1
                 break

@@ -122,8 +122,7 @@ proc wavrel::cosim::Body {name params input reset stop circuit} {
     lappend lines "rsrc src in 1k" "cadc out 0 5p" "eq1 q1 0 vdd 0 1" "eq0 q0 0 vdd 0 0"
 
     if {$circuit eq "model"} {
-        set nodes [lmap pin [wavrel::model_pins] {expr {$pin eq "vss" ? 0 : $pin}}]
-        lappend lines [wavrel::model_card wavrel_va $params] "Nwavrel [join $nodes] wavrel_va"
+        lappend lines [wavrel::model_card wavrel_va $params] [wavrel::model_instance wavrel_va]
     } else {
         lappend lines [wavrel::bench::dut]
     }

@@ -130,7 +130,7 @@ proc wavrel::kick_size {times values t_edge window} {
 namespace eval wavrel {
     variable model_source [file normalize [file join [file dirname [info script]] .. model wavrel.va]]
     variable model_parameters {r_eff c_fixed c_unit q_mid q_step gain_db ratio q_osc amplitude kick isolation r_in r_out r_vcm idd v_logic v_square v_offset}
-    namespace export model_osdi model_card model_pins
+    namespace export model_osdi model_card model_pins model_instance
 }
 
 # the model is compiled into each run's own folder, so that a run never simulates an older build
@@ -187,6 +187,12 @@ proc wavrel::model_pins {{source ""}} {
         }
     }
     return $pins
+}
+
+# the model instanced on the top cell's pins, with vss on ground
+proc wavrel::model_instance {model} {
+    set nodes [lmap pin [model_pins] {expr {$pin eq "vss" ? 0 : $pin}}]
+    return "Nwavrel [join $nodes] $model"
 }
 
 # growth rate of an oscillation about a centre value, from the peak of each half period;
