@@ -840,6 +840,13 @@ clean clone of it beside a copy of the shared documents, with an empty HOME, ``.
 (92.7 core-minutes). Both ended with SIGNOFF PASS on all four configurations, and every
 configuration's values.csv was the same as in the run of commit 501c6ba.
 
+Commit 57fc610 writes the model's instance line, the start of ngspice in pipe mode and the
+oscillation record's osc column once each. In a clean clone of it beside a copy of the shared
+documents, with an empty HOME, ``.ci/run`` took 997 s (16 min 37 s) and 5617 s
+(93.6 core-minutes); with nothing beside it, 967 s (16 min 7 s) and 5394 s
+(89.9 core-minutes). Both ended with SIGNOFF PASS on all four configurations with the same
+values.csv as the run of commit 501c6ba.
+
 Against the 58 minutes of commit a675dc2, the time went down by these changes: ``trim`` finds
 the best code with the shared search at every corner in place of the 256-code sweep, which
 runs in ``make sweep``; each planted fault runs only the bench of the row that catches it (the

@@ -90,7 +90,8 @@ search by logic_bench, and the capacitors' dropped via by their own configuratio
 `wavrel_cal` has 1142 cells in 16453 um2 at 39% utilization. That run took 16 min 40 s of
 wall time and 94 core-minutes of processor time on 8 cores. The CI runs of commit c14353d,
 beside a copy of the shared documents and with nothing beside it, gave the same figures in
-17 min 26 s and 16 min 13 s (98 and 93 core-minutes).
+17 min 26 s and 16 min 13 s (98 and 93 core-minutes), and those of commit 57fc610 in
+16 min 37 s and 16 min 7 s (94 and 90 core-minutes).
 
 With 16 mismatch samples at tt the centre frequency error stayed within -0.15% and +0.23%, Q
 within 9.47 and 10.30, and the gain within -0.67 dB and +0.01 dB (extracted core). With 8
