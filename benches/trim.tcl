@@ -25,6 +25,24 @@ proc trim::centre_figures {main} {
     figure gain_db [dict get $main gain_db]
 }
 
+# the chosen code held while the die temperature moves over the operating range
+proc trim::held {code} {
+    set target $::wavrel::bench::target
+    set temps {-40 27 85}
+    set errors {}
+    foreach response [sweeps held [lmap temp $temps {list $code 2 25e3 400e3 100 $temp}]] temp $temps {
+        lassign $response freqs mags
+        set error [expr {100.0 * ([dict get [wavrel::peak $freqs $mags] freq] - $target) / $target}]
+        figure held_[string map {- m} $temp]_pct $error
+        lappend errors $error
+    }
+    lassign $temps cold room hot
+    lassign $errors at_cold at_room at_hot
+    figure drift_low_pct_per_k [expr {($at_room - $at_cold) / ($room - $cold)}]
+    figure drift_high_pct_per_k [expr {($at_hot - $at_room) / ($hot - $room)}]
+    figure hold_k [wavrel::hold_span $temps $errors [setting TEMP] 1.5]
+}
+
 proc trim::sample {} {
     set best [search]
     lassign [fine fine [list [list [dict get $best code] 2 [dict get $best freq]]]] main
@@ -73,6 +91,8 @@ proc trim::main {} {
     set chosen [wavrel::worst $errors min]
     figure q_code $chosen
     figure q_trimmed [lindex $qs $chosen]
+
+    held $code
 }
 
 if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {

@@ -168,13 +168,21 @@ proc wavrel::bench::frame {source {supply "dc {vdd}"}} {
         [dut]] \n]
 }
 
-# several ac sweeps in one run: each entry is {code q start stop per_decade}
+# several ac sweeps in one run: each entry is {code q start stop per_decade ?temp?}
 proc wavrel::bench::sweeps {name entries} {
     # every vector of 256 extracted sweeps kept in one run took over 9 GB
     set control [list [control_head] "save v(out) v(src)"]
+    set heated [expr {[join [lmap entry $entries {lindex $entry 5}] ""] ne ""}]
     set index 0
     foreach entry $entries {
-        lassign $entry code q start stop per_decade
+        lassign $entry code q start stop per_decade temp
+
+        # a temperature set for one sweep would hold for those after it
+        if {$temp ne ""} {
+            lappend control "option temp=$temp"
+        } elseif {$heated} {
+            lappend control "option temp=[setting TEMP]"
+        }
         lappend control [alter_pins $code $q] \
             "ac dec $per_decade $start $stop" \
             "let gain = v(out)/v(src)" \

@@ -4,7 +4,7 @@ package provide wavrel_measure 1.0
 namespace eval wavrel {
     namespace export read_wrdata column scale db phase_deg peak bandwidth \
         crossings crossings_log edges oscillation regular_periods loop_margin double_injection \
-        lockin thd integrate rms_noise settle_time worst best_code largest_step
+        lockin thd integrate rms_noise settle_time worst best_code largest_step hold_span
 
     variable pi [expr {acos(-1.0)}]
 
@@ -1049,4 +1049,47 @@ proc wavrel::largest_step {codes freqs} {
         Fail "no two neighbouring codes in the sweep"
     }
     dict create step_pct $largest code $largestCode
+}
+
+# widest change from a calibration temperature over which a held code keeps its error within
+# the limit, on straight lines between the measured temperatures. with no crossing inside the
+# measured range the span reaches its far end
+proc wavrel::hold_span {temps errors from limit} {
+    set count [Numbers temperatures $temps 2]
+    Numbers errors $errors
+    SameLength "temperature and error" $temps $errors
+    Increasing temperatures $temps
+    set from [Scalar "calibration temperature" $from]
+    set limit [Scalar limit $limit]
+    if {$limit <= 0} {
+        Fail "limit must be positive, not $limit"
+    }
+    set first [lindex $temps 0]
+    set last [lindex $temps end]
+    if {$from < $first || $from > $last} {
+        Fail "calibration temperature $from is outside the measured $first to $last"
+    }
+
+    # error at the calibration temperature
+    for {set i 0} {$i < $count - 2 && [lindex $temps [expr {$i + 1}]] < $from} {incr i} {}
+    set start [Interp [lindex $temps $i] [lindex $temps [expr {$i + 1}]] \
+        [lindex $errors $i] [lindex $errors [expr {$i + 1}]] $from]
+    if {abs($start) > $limit} {
+        return 0.0
+    }
+
+    # nearest crossing of either bound
+    set span [expr {max($from - $first, $last - $from)}]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set t1 [lindex $temps $i]
+        set t2 [lindex $temps [expr {$i + 1}]]
+        set e1 [lindex $errors $i]
+        set e2 [lindex $errors [expr {$i + 1}]]
+        foreach bound [list $limit [expr {-$limit}]] {
+            if {$e1 == $e2 || ($e1 - $bound) * ($e2 - $bound) > 0} continue
+            set crossing [Interp $e1 $e2 $t1 $t2 $bound]
+            set span [expr {min($span, abs($crossing - $from))}]
+        }
+    }
+    return $span
 }

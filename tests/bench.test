@@ -72,4 +72,25 @@ test cal_constant-1.4 {the logic names both first-trial constants} -body {
         [string is integer -strict [wavrel::bench::cal_constant FIRST_TIMEOUT]]
 } -result {1 1}
 
+test sweeps-1.1 {a sweep's temperature holds for that sweep only} -setup {
+    array set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_VDD) 1.2
+    set ::env(SIGNOFF_TEMP) 27
+    rename wavrel::bench::run wavrel::bench::run_saved
+    proc wavrel::bench::run {name body args} {
+        lappend ::decks $body
+        error "stopped before ngspice"
+    }
+    set ::decks {}
+} -body {
+    catch {wavrel::bench::sweeps held {{89 2 25e3 400e3 100 -40} {89 2 25e3 400e3 100} {89 2 25e3 400e3 100 85}}}
+    catch {wavrel::bench::sweeps plain {{89 2 25e3 400e3 100} {128 2 25e3 400e3 100}}}
+    lmap deck $::decks {lsearch -all -inline -glob [split $deck \n] "option temp*"}
+} -cleanup {
+    rename wavrel::bench::run {}
+    rename wavrel::bench::run_saved wavrel::bench::run
+    unset -nocomplain ::env(SIGNOFF_VDD) ::env(SIGNOFF_TEMP)
+    array set ::env [array get saved]
+} -result {{{option temp=-40} {option temp=27} {option temp=85}} {}}
+
 cleanupTests

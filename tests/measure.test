@@ -674,4 +674,40 @@ test step-1.1 {largest step, both orders and unsorted codes} -body {
         [dict get [wavrel::largest_step {3 1 0 2} {94.5 99 100 95}] code]
 } -match glob -result {{step_pct 4.040404040404* code 1} {step_pct 4.0 code 0} 1}
 
+test hold-1.1 {span of a held code, the hot side crossing first} -body {
+    wavrel::hold_span {-40 27 85} {-13.5 0.13 14.0} 27 1.5
+} -match within -result {{5.7289 1e-4}}
+
+test hold-1.2 {span, both sides crossing first in turn} -body {
+    list [wavrel::hold_span {-40 27 85} {-20.0 0.0 10.0} 27 1.5] \
+        [wavrel::hold_span {-40 27 85} {-10.0 0.0 20.0} 27 1.5] \
+        [wavrel::hold_span {-40 27 85} {10.0 0.0 -20.0} 27 1.5]
+} -match within -result {{5.025 1e-9} {4.35 1e-9} {4.35 1e-9}}
+
+test hold-1.3 {span from either end of the range} -body {
+    list [wavrel::hold_span {-40 27 85} {0.0 20.0 40.0} -40 1.5] \
+        [wavrel::hold_span {-40 27 85} {-40.0 -20.0 0.0} 85 1.5]
+} -match within -result {{5.025 1e-9} {4.35 1e-9}}
+
+test hold-1.4 {span between measured temperatures, no crossing, already outside} -body {
+    list [wavrel::hold_span {-40 27 85} {-2.0 1.0 3.0} 0 1.5] \
+        [wavrel::hold_span {-40 27 85} {-1.0 0.0 1.0} 27 1.5] \
+        [wavrel::hold_span {-40 27 85} {2.0 2.0 2.0} 27 1.5]
+} -match within -result {{28.8333 1e-4} {67.0 1e-9} {0.0 0}}
+
+test hold-1.5 {garbled or missing input} -body {
+    set results {}
+    foreach arguments {
+        {{-40 27 85} {-13.5 0.1} 27 1.5}
+        {{-40 85 27} {-13.5 14.0 0.1} 27 1.5}
+        {{-40 27 85} {-13.5 abc 14.0} 27 1.5}
+        {{-40 27 85} {-13.5 0.1 14.0} 100 1.5}
+        {{-40 27 85} {-13.5 0.1 14.0} 27 0}
+        {{} {} 27 1.5}
+    } {
+        lappend results [catch {wavrel::hold_span {*}$arguments} message] [string match "wavrel: *" $message]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
 cleanupTests
