@@ -8,7 +8,7 @@ Deliyannis-Friend single-amplifier bandpass built from sg13_lv devices at 1.2 V,
 resistors and cap_cmim capacitors. At start-up a synthesisable calibration block,
 ``wavrel_cal``, makes the section oscillate, counts the oscillation against a reference clock
 and binary-searches an 8-bit capacitor trim code, so that the centre frequency lands within
-1.5% of 100 kHz at every corner of process, supply and temperature.
+1.5% of 100 kHz at the temperature and supply where the calibration runs, at every corner.
 
 Block diagram
 -------------
@@ -203,7 +203,7 @@ clock moves the centre frequency by the same fraction. The other terms of the ca
 error leave 0.7% of the 1.5% limit to the clock, which must therefore lie within 0.7% of
 8 MHz over temperature and life.
 
-.. list-table:: Centre frequency error budget after calibration
+.. list-table:: Centre frequency error budget at the temperature and supply of the calibration
    :header-rows: 1
 
    * - Term
@@ -264,6 +264,21 @@ error leave 0.7% of the 1.5% limit to the clock, which must therefore lie within
    * - TARGET
      - 1296
      - Clock count over 16 periods of osc at the wanted centre frequency.
+
+Temperature drift
+~~~~~~~~~~~~~~~~~
+
+The chosen code holds the centre frequency within 1.5% only near the die temperature at
+which the calibration ran. R1 and R2 are rhigh, whose temperature coefficient the trim
+cancels at that temperature alone. With the code of tt (89) held, the centre frequency lies
+13.53% low at -40 C, 0.13% high at 27 C and 14.03% high at 85 C, a drift of +0.20%/K below
+27 C and +0.24%/K above it. From the error left at 27 C, 1.5% is crossed after 5.7 K of
+warming. These figures are rows held_cold, held_room, held_hot, drift_low, drift_high and
+hold_span of the ``trim`` bench, run on the extracted core at tt at commit 93a5e1d.
+
+A new calibration must therefore be started, with start falling and rising again, whenever
+the die temperature has moved by more than 5 K since the last one. out is not valid while
+busy is high, for about 3 ms.
 
 Electrical characteristics
 --------------------------

@@ -266,3 +266,9 @@ of the specification was eased for any fix.
      - The K switch pair is 8.5 um wide (6.8 um before), and the first wait and time-out of
        ``rtl/wavrel_cal.sv`` are 6144 and 10240 clocks.
      - Rows osc_start_mc and osc_ratio_mc (``osc_first``, 8 samples at ss_cold).
+   * - R46
+     - A held code's centre frequency drifts about 0.2%/K with rhigh and leaves 1.5% within
+       6 K, which the datasheet did not state.
+     - high
+     - The datasheet states the drift and recalibration after 5 K.
+     - ``trim`` stretch rows held_cold to hold_span.

@@ -3,6 +3,8 @@
 Wavrel is a second-order bandpass filter macro for the analog front end of a microcontroller
 on IHP SG13G2. It is centred on 100 kHz with a Q of 10 and 0 dB gain, drives the 5 pF sampling
 load of the chip's ADC from a 1 kOhm source, and trims its own centre frequency at start-up.
+The trimmed code holds only near the die temperature of its calibration, so the calibration
+must be started again after the temperature moves (datasheet, Temperature drift).
 The section is a Deliyannis-Friend single-amplifier bandpass: a divider feeds a fraction K of
 the output back to the OTA's non-inverting input, which raises Q from the passive value of 2
 set by a 16 to 1 resistor spread. For calibration a switch raises K until the section
