@@ -847,6 +847,16 @@ documents, with an empty HOME, ``.ci/run`` took 997 s (16 min 37 s) and 5617 s
 (89.9 core-minutes). Both ended with SIGNOFF PASS on all four configurations with the same
 values.csv as the run of commit 501c6ba.
 
+Commit b105c1e adds three AC sweeps of the best code at -40, 27 and 85 C to ``trim``, which
+took 39 s at tt against 31 s before, run alone on the same machine. In a clean clone of it
+beside a copy of the shared documents, with an empty HOME, ``.ci/run`` took 1592 s
+(26 min 32 s) and 8560 s (142.7 core-minutes, 8258 s user and 302 s system), with the
+``spec`` check at 1137 s and the ``faults`` check at 406 s. The runs of the unchanged benches
+took about 1.5 times as long as before (``osc_first`` at ff_hot 485 s, ``model`` 301 to
+330 s), so the machine of that run was slower. The processor time is inside 150
+core-minutes with little margin. It ended with SIGNOFF PASS on all four configurations. A
+run with nothing beside the clone was not made for this commit.
+
 Against the 58 minutes of commit a675dc2, the time went down by these changes: ``trim`` finds
 the best code with the shared search at every corner in place of the 256-code sweep, which
 runs in ``make sweep``; each planted fault runs only the bench of the row that catches it (the
